@@ -97,31 +97,6 @@ def rowdec():
     return subckt("haust_rowdec", ports, body)
 
 
-# WORDLINE DRIVERS
-
-def wldrv():
-    rows = [(f"DEC{row}", f"WL{row}") for row in range(ROWS)] + [("VDDP", "RWL"), ("FAST", "RWLF")]
-    body = []
-    for select, wordline in rows:
-        tag = wordline.lower()
-        body += ["", f"* {wordline}"]
-        body += inverter(f"x{tag}_stop", "STOP", f"{wordline}_STOPB", "VDDP", 0.64, 0.42, "STOP drops the WL, nfet favoured")
-        # WLEN sits next to the output in the stack because it arrives last.
-        pfets = [
-            (0.5, "the WL falls from STOP, so WLEN's pfet stays small"),
-            (1.2, "STOP to WL 50% 224 ps at ss (WL run, schematic)"),
-            (0.42, "DEC settles while idle"),
-        ]
-        body += nand(f"x{tag}_nand", ["WLEN", f"{wordline}_STOPB", select], f"{wordline}_B", "VDDP", 1.2, pfets,
-                     "WLEN to WL 50% 161 ps at ss (WL run, schematic)")
-        body += inverter(f"x{tag}_out", f"{wordline}_B", wordline, "VDDP", 1.2, 3.0,
-                         "WL rise 144 ps 10-90% into 16 cells and 10 fF at ss (WL run, schematic)")
-        body.append(fet(f"x{tag}_clamp", "n", wordline, "CLAMP", "VSS", "VSS", 0.42, "holds WL low while VDDP is off"))
-    ports = ([f"DEC{row}" for row in range(ROWS)] + ["FAST", "WLEN", "STOP", "CLAMP"]
-             + [f"WL{row}" for row in range(ROWS)] + ["RWL", "RWLF", "VDDP", "VSS"])
-    return subckt("haust_wldrv", ports, body[1:])
-
-
 # PRECHARGE
 
 PRECHARGE_W = 2.0
@@ -176,48 +151,10 @@ def wdrv():
     return subckt("haust_wdrv", ports, body)
 
 
-# OUTPUT LATCHES
-
-def outlatch():
-    body = []
-    for bit in range(16):
-        body += ["", f"* BIT {bit}"]
-        body += nand(f"xset{bit}", [f"SAO{bit}", "PGOOD"], f"SETB{bit}", "VDD", 1.2, 0.64, "gates the SA output, sets the latch")
-        body += nand(f"xrst{bit}", [f"SAOB{bit}", "PGOOD"], f"RSTB{bit}", "VDD", 1.2, 0.64, "gates the SA output, sets the latch")
-        body += nand(f"xlq{bit}", [f"QB{bit}", f"SETB{bit}"], f"QL{bit}", "VDD", 1.0, 1.0, "latch, drives the other NAND")
-        body += nand(f"xlqb{bit}", [f"QL{bit}", f"RSTB{bit}"], f"QB{bit}", "VDD", 1.5, 1.0, "latch, drives the pin driver")
-        body += inverter(f"xq{bit}", f"QB{bit}", f"Q{bit}", "VDD", 1.5, 3.0, "SAO to Q 50% 308 ps into 10 fF at ss (latch run, schematic)")
-        body += inverter(f"xqn{bit}", f"Q{bit}", f"QN{bit}", "VDD", 0.84, 0.84, "drives one side of the AGREE gate")
-        body += agree(bit)
-    ports = ([f"SAO{bit}" for bit in range(16)] + [f"SAOB{bit}" for bit in range(16)] + ["PGOOD"]
-             + [f"Q{bit}" for bit in range(16)] + [f"AGREE{bit}" for bit in range(16)] + ["VDD", "VSS"])
-    return subckt("haust_outlatch", ports[:], body[1:])
-
-
-def agree(bit):
-    """AGREE = !((SETB | QN) & (RSTB | Q)), taken after the Q pin so that it follows Q."""
-    name, out = f"xag{bit}", f"AGREE{bit}"
-    pull_set, pull_reset, pull_down = f"AG{bit}_PS", f"AG{bit}_PR", f"AG{bit}_N"
-    # Q and QN switch last, so their pfets sit at the output.
-    reason = "drives one NAND4 input, series pfets doubled"
-    return [
-        fet(f"{name}_p0", "p", out, f"QN{bit}", pull_set, "VDD", 1.2, reason, source_end=SHARED),
-        fet(f"{name}_p1", "p", pull_set, f"SETB{bit}", "VDD", "VDD", 1.2, reason, drain_end=SHARED),
-        fet(f"{name}_p2", "p", out, f"Q{bit}", pull_reset, "VDD", 1.2, reason, source_end=SHARED),
-        fet(f"{name}_p3", "p", pull_reset, f"RSTB{bit}", "VDD", "VDD", 1.2, reason, drain_end=SHARED),
-        fet(f"{name}_n0", "n", out, f"SETB{bit}", pull_down, "VSS", 0.64, reason),
-        fet(f"{name}_n1", "n", out, f"QN{bit}", pull_down, "VSS", 0.64, reason),
-        fet(f"{name}_n2", "n", pull_down, f"RSTB{bit}", "VSS", "VSS", 0.64, reason),
-        fet(f"{name}_n3", "n", pull_down, f"Q{bit}", "VSS", "VSS", 0.64, reason),
-    ]
-
-
 BLOCKS = {
     "haust_rowdec": rowdec,
-    "haust_wldrv": wldrv,
     "haust_precharge": precharge,
     "haust_wdrv": wdrv,
-    "haust_outlatch": outlatch,
 }
 
 if __name__ == "__main__":
