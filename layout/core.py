@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+GRID = 0.005
+PITCH = 3.0  # one SA per array column
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+
+
+def square(cell, name, x, y, width, height=None):
+    height = width if height is None else height
+    rect(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(*TEXTS[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# CONTACTS AND WIRES
+
+def mcon(cell, x, y, upright=False):
+    square(cell, "mcon", x, y, 0.17)
+    square(cell, "met1", x, y, *((0.26, 0.32) if upright else (0.32, 0.26)))
+
+
+def via(cell, x, y, upright=False):
+    square(cell, "via", x, y, 0.15)
+    square(cell, "met1", x, y, *((0.26, 0.32) if upright else (0.32, 0.26)))
+    square(cell, "met2", x, y, 0.26, 0.32)
+
+
+def via2(cell, x, y):
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met2", x, y, 0.4)
+    square(cell, "met3", x, y, 0.4)
+
+
+def via3(cell, x, y):
+    square(cell, "via3", x, y, 0.2)
+    square(cell, "met3", x, y, 0.4)
+    square(cell, "met4", x, y, 0.4)
+
+
+def hwire(cell, metal, x1, x2, y, width=0.26):
+    rect(cell, metal, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(cell, metal, x, y1, y2, width=0.26):
+    rect(cell, metal, x - width / 2, y1, x + width / 2, y2)
+
+
+def poly_pad(cell, x, y, width=0.27):
+    """Poly contact with li and a met1 landing; the li runs along x so that it clears the li above and below."""
+    square(cell, "poly", x, y, width, 0.33)
+    square(cell, "licon", x, y, 0.17)
+    square(cell, "npc", x, y, max(width + 0.1, 0.37), 0.37)
+    square(cell, "li", x, y, 0.33, 0.17)
+    mcon(cell, x, y)
+
+
+def sd_contacts(cell, x, y0, width):
+    """A column of licons over one source or drain, with its li strip."""
+    count = int((width - 0.29) / 0.34 + 1e-9) + 1
+    span = count * 0.17 + (count - 1) * 0.17
+    first = snap(y0 + (width - span) / 2)
+    for k in range(count):
+        rect(cell, "licon", x - 0.085, first + 0.34 * k, x + 0.085, first + 0.34 * k + 0.17)
+    bottom, top = first - 0.08, first + span + 0.08
+    if top - bottom < 0.36:
+        bottom, top = (bottom + top) / 2 - 0.18, (bottom + top) / 2 + 0.18
+    rect(cell, "li", x - 0.085, bottom, x + 0.085, top)
+    return bottom, top
+
+
+def row(cell, x0, y0, width, lengths, contacted=None):
+    """Diffusion strip from x0 with gates of the given lengths. Returns the centres of the
+    sources and drains and of the gates."""
+    contacted = contacted or [True] * (len(lengths) + 1)
+    x, regions, gates = x0, [], []
+    for k, length in enumerate([None] + list(lengths)):
+        if length is not None:
+            gates.append(x + length / 2)
+            rect(cell, "poly", x, y0 - 0.13, x + length, y0 + width + 0.13)
+            x += length
+        regions.append(x + (0.125 if k == 0 else 0.145))
+        x += 0.27 if k in (0, len(lengths)) else 0.29
+    rect(cell, "diff", x0, y0, x, y0 + width)
+    for centre, flag in zip(regions, contacted):
+        if flag:
+            sd_contacts(cell, centre, y0, width)
+    return regions, gates
+
+
+# SENSE AMPLIFIER
+# One column of the SA row, PITCH wide, with BL and BLB entering at the bottom and OUT, OUTB
+# leaving at the top. Both pairs are cross-quads: each half of a device sits in one row, and
+# the second row holds the mirror image, so both halves of A and B share one centroid. Every
+# row ends in an off dummy on the drain that it borders, so every finger sees the same poly
+# on both sides; neighbouring columns repeat the same dummies.
+
+SA_HEIGHT = 16.005
+SA_SPINES = {"BL": 0.45, "OUTB": 0.45, "SBL": 1.06, "TAIL": 1.5, "SBLB": 1.94, "BLB": 2.55, "OUT": 2.55}
+SA_RAILS = {"VDDP": [0.505, 4.64], "VSS": [7.885, 11.06, 14.165, 15.605], "ISO": [1.09], "SAET": [15.05]}
+
+
+def tap_strip(cell, x1, x2, y, implant):
+    rect(cell, "tap", x1, y - 0.205, x2, y + 0.205)
+    rect(cell, "li", x1, y - 0.165, x2, y + 0.165)
+    x = x1 + 0.17
+    while x + 0.17 <= x2:
+        square(cell, "licon", x, y, 0.17)
+        square(cell, "mcon", x, y, 0.17)
+        x += 0.51
+    hwire(cell, "met1", x1, x2, y, 0.5)
+
+
+def sense_amplifier():
+    cell = layout.create_cell("core_sa")
+    spine = SA_SPINES
+
+    # WELLS, IMPLANTS, TAPS
+    rect(cell, "nwell", 0, 0.12, PITCH, 7.805)
+    rect(cell, "nsdm", 0, 0.0, PITCH, 0.9)
+    rect(cell, "psdm", 0, 0.9, PITCH, 7.885)
+    rect(cell, "nsdm", 0, 7.885, PITCH, 15.275)
+    rect(cell, "psdm", 0, 15.275, PITCH, SA_HEIGHT)
+    tap_strip(cell, 0, PITCH, 0.505, "nsdm")
+    tap_strip(cell, 0, PITCH, 15.605, "psdm")
+
+    # ISOLATION
+    y = 1.45
+    left, gate_left = row(cell, 0.325, y, 0.84, [0.15])
+    right, gate_right = row(cell, 1.985, y, 0.84, [0.15])
+    for x in (gate_left[0], gate_right[0]):
+        rect(cell, "poly", x - 0.075, 1.09, x + 0.075, y)
+        poly_pad(cell, x, 1.09)
+    hwire(cell, "met1", 0, PITCH, 1.09)
+    track = y + 0.42
+    for x in (left[0], right[1]):
+        mcon(cell, x, track, upright=True)
+        via(cell, x, track, upright=True)
+    mcon(cell, left[1], track)
+    hwire(cell, "met1", left[1] - 0.145, spine["SBL"] + 0.16, track)
+    via(cell, spine["SBL"], track)
+    mcon(cell, right[0], track)
+    hwire(cell, "met1", spine["SBLB"] - 0.16, right[0] + 0.145, track)
+    via(cell, spine["SBLB"], track)
+    vwire(cell, "met2", spine["BL"], 0, track + 0.16)
+    vwire(cell, "met2", spine["BLB"], 0, track + 0.16)
+
+    # LOAD PAIR
+    # Row 1: dummy, A (gate SBLB), B (gate SBL), dummy; drains SBL left and SBLB right.
+    # Row 2 mirrors it. The dummies run through both rows and tie to VDDP in the band between.
+    lengths = [0.15] * 4
+    y1, y2 = 3.32, 4.96
+    regions, gates = row(cell, 0.495, y1, 1.0, lengths)
+    row(cell, 0.495, y2, 1.0, lengths)
+    for x in (gates[0], gates[3]):
+        rect(cell, "poly", x - 0.075, y1 + 1.0, x + 0.075, y2)
+    for x in (gates[0], gates[3]):
+        poly_pad(cell, x, 4.64)
+    hwire(cell, "met1", 0, PITCH, 4.64, 0.32)
+    vwire(cell, "li", regions[2], y1 + 0.5, y2 + 0.5, 0.17)
+    mcon(cell, regions[2], 4.64)
+
+    for y, first, second in ((y1, "SBL", "SBLB"), (y2, "SBLB", "SBL")):
+        low, high = y + 0.25, y + 0.75
+        for x in regions[:2]:
+            mcon(cell, x, low)
+        for x in regions[3:]:
+            mcon(cell, x, high)
+        via(cell, spine[first], low)
+        via(cell, spine[second], high)
+        hwire(cell, "met1", min(regions[0], spine[first]) - 0.16, max(regions[1], spine[first]) + 0.16, low)
+        hwire(cell, "met1", min(regions[3], spine[second]) - 0.16, max(regions[4], spine[second]) + 0.16, high)
+
+    # row 1 gates: B to SBL from the lower pad, A to SBLB from the upper one
+    rect(cell, "poly", gates[2] - 0.075, 2.53, gates[2] + 0.075, y1)
+    poly_pad(cell, gates[2], 2.53)
+    hwire(cell, "met1", spine["SBL"] - 0.16, gates[2] + 0.16, 2.53)
+    via(cell, spine["SBL"], 2.53)
+    rect(cell, "poly", gates[1] - 0.075, 3.0, gates[1] + 0.075, y1)
+    poly_pad(cell, gates[1], 3.0)
+    hwire(cell, "met1", gates[1] - 0.16, spine["SBLB"] + 0.16, 3.0)
+    via(cell, spine["SBLB"], 3.0)
+
+    # row 2 gates run on into the output inverters and the upper input row: B and the OUTB
+    # inverter on SBL, A and the OUT inverter on SBLB
+    for x, net, pad in ((gates[1], "SBL", spine["SBL"]), (gates[2], "SBLB", spine["SBLB"])):
+        rect(cell, "poly", x - 0.075, y2 + 1.0, x + 0.075, 9.285)
+        rect(cell, "poly", min(x, pad) - 0.075, 6.465 - 0.165, max(x, pad) + 0.075, 6.465 + 0.165)
+        poly_pad(cell, pad, 6.465)
+        via(cell, pad, 6.465)
+
+    # OUTPUT INVERTERS
+    yp, yn = 6.785, 8.145
+    out_regions, _ = row(cell, 0.935, yp, 0.84, [0.15, 0.15])
+    row(cell, 0.935, yn, 0.84, [0.15, 0.15])
+    vwire(cell, "li", out_regions[1], y2 + 0.5, yp + 0.5, 0.17)
+    hwire(cell, "met1", 0, PITCH, 7.885)
+    vwire(cell, "li", out_regions[1], 7.885 - 0.085, yn + 0.5, 0.17)
+    mcon(cell, out_regions[1], 7.885)
+    for x in (out_regions[0], out_regions[2]):
+        vwire(cell, "li", x, yp + 0.5, yn + 0.4, 0.17)
+    track = yn + 0.42
+    mcon(cell, out_regions[0], track)
+    mcon(cell, out_regions[2], track)
+    hwire(cell, "met1", spine["OUTB"] - 0.16, out_regions[0] + 0.16, track)
+    hwire(cell, "met1", out_regions[2] - 0.16, spine["OUT"] + 0.16, track)
+    via(cell, spine["OUTB"], track)
+    via(cell, spine["OUT"], track)
+    vwire(cell, "met2", spine["OUTB"], track - 0.16, SA_HEIGHT)
+    vwire(cell, "met2", spine["OUT"], track - 0.16, SA_HEIGHT)
+
+    # INPUT PAIR
+    # Upper row X: dummy, B (gate SBL), A (gate SBLB), dummy, gates fed from the inverters below.
+    # Row Y mirrors it, with its gates contacted above.
+    lengths = [0.3] * 4
+    yx, yy = 9.285, 11.335
+    regions, gates = row(cell, 0.195, yx, 1.5, lengths)
+    row(cell, 0.195, yy, 1.5, lengths)
+    for x in (gates[0], gates[3]):
+        rect(cell, "poly", x - 0.15, yx + 1.5, x + 0.15, yy)
+        poly_pad(cell, x, 11.06)
+    hwire(cell, "met1", 0, PITCH, 11.06, 0.32)
+
+    low, mid, high = yx + 0.3, yx + 0.75, yx + 1.2
+    for x in regions[:2]:
+        mcon(cell, x, low)
+    for x in regions[3:]:
+        mcon(cell, x, mid)
+    hwire(cell, "met1", regions[0] - 0.16, spine["SBLB"] + 0.16, low)
+    via(cell, spine["SBLB"], low)
+    hwire(cell, "met1", spine["SBL"] - 0.16, regions[4] + 0.16, mid)
+    via(cell, spine["SBL"], mid)
+    mcon(cell, regions[2], high)
+    via(cell, regions[2], high)
+
+    track = yy + 0.75
+    for x in regions[:2] + regions[3:]:
+        mcon(cell, x, track)
+    hwire(cell, "met1", regions[0] - 0.16, spine["SBL"] + 0.16, track)
+    hwire(cell, "met1", spine["SBLB"] - 0.16, regions[4] + 0.16, track)
+    via(cell, spine["SBL"], track)
+    via(cell, spine["SBLB"], track)
+    mcon(cell, regions[2], track, upright=True)
+    via(cell, regions[2], track, upright=True)
+
+    # row Y gates: B to SBL from the lower pad, A to SBLB from the upper one
+    rect(cell, "poly", gates[2] - 0.15, yy + 1.5, gates[2] + 0.15, 13.11)
+    poly_pad(cell, gates[2], 13.11)
+    hwire(cell, "met1", spine["SBL"] - 0.16, gates[2] + 0.16, 13.11)
+    via(cell, spine["SBL"], 13.11)
+    rect(cell, "poly", gates[1] - 0.15, yy + 1.5, gates[1] + 0.15, 13.51)
+    poly_pad(cell, gates[1], 13.51)
+    hwire(cell, "met1", gates[1] - 0.16, spine["SBLB"] + 0.16, 13.51)
+    via(cell, spine["SBLB"], 13.51)
+
+    # TAIL
+    yt = 14.025
+    tail, tail_gates = row(cell, 0.935, yt, 0.75, [0.15, 0.15])
+    rect(cell, "poly", tail_gates[0] - 0.075, yt + 0.83, tail_gates[1] + 0.075, 15.215)
+    poly_pad(cell, tail[1], 15.05)
+    hwire(cell, "met1", 0, PITCH, 15.05)
+    hwire(cell, "met1", 0, PITCH, 14.165)
+    mcon(cell, tail[0], 14.165)
+    mcon(cell, tail[2], 14.165)
+    square(cell, "mcon", tail[1], 14.575, 0.17)
+    square(cell, "via", tail[1], 14.575, 0.15)
+    square(cell, "met1", tail[1], 14.575, 0.32, 0.26)
+    square(cell, "met2", tail[1], 14.575, 0.26, 0.32)
+
+    # SPINES
+    vwire(cell, "met2", spine["SBL"], 1.87 - 0.16, 13.51 + 0.16)
+    vwire(cell, "met2", spine["SBLB"], 1.87 - 0.16, 13.51 + 0.16)
+    vwire(cell, "met2", spine["TAIL"], yx + 1.2 - 0.16, 14.575 + 0.16)
+    return cell
+
+
+def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
+    """Close the gaps between neighbouring implant, npc and well shapes, which are below their
+    spacing rules where pads or cells sit side by side."""
+    for name in names:
+        index = layout.layer(*LAYERS[name])
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        closed = region.sized(140).sized(-140)
+        if name == "npc":
+            closed = db.Region([region.interacting(db.Region(near)).bbox() for near in region.sized(150).merged().each()])
+        layout.clear_layer(index)
+        cell.shapes(index).insert(closed)
