@@ -1,4 +1,4 @@
-Bitline split at SAE, fast read of row 15 of column 0
+Bitline split at SAE, a read of row 15 of column 0 in the row's mode, then a safe read of the same cell
 .include cells/haust_core.spice
 .include cells/haust_bitcell.spice
 .include cells/haust_wldrv.spice
@@ -11,20 +11,25 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 .ends
 
 .param spd=1
-.param t_wlen=0.3n
+.param t_first=0.3n
+.param t_close=2.3n
+.param t_second=5.3n
+.param t_end=7.3n
 
 * SUPPLIES
 vddp VDDP 0 {vdd}
 vdda VDD 0 {vdd}
 
 * CONTROLS
-* WLEN from a 100 ps edge through two inverters. Row 15 is decoded, the other rows are not.
-vstart START_SRC 0 pwl(0 0 {t_wlen} 0 {t_wlen+100p} {vdd})
+* WLEN from 100 ps edges through two inverters. Row 15 is decoded, the other rows are not. The
+* first access runs in the row's mode, and FAST falls while WLEN is low, so the second is a safe read.
+vstart START_SRC 0 pwl(0 0 {t_first} 0 {t_first+100p} {vdd} {t_close} {vdd} {t_close+100p} 0
++ {t_second} 0 {t_second+100p} {vdd} {t_end} {vdd} {t_end+100p} 0)
 rstart START_SRC START 100
 xwlenb START WLENB VDDP 0 bench_inv wn=1 wp=2
 xwlen WLENB WLEN VDDP 0 bench_inv wn=4 wp=8
 cwire_wlen WLEN 0 25f
-vfast FAST_SRC 0 {spd*vdd}
+vfast FAST_SRC 0 pwl(0 {spd*vdd} 3.5n {spd*vdd} 3.6n 0)
 rfast FAST_SRC FAST 100
 vwe WE_SRC 0 0
 rwe WE_SRC WE 100
@@ -64,13 +69,27 @@ xcell15 BL0 BLB0 WL15 VDD 0 haust_bitcell
 
 * ARRAY LOADS
 * Column 0 carries its bitline wire and the write driver's drains. WL15 carries its wire and the
-* access gates of the 15 cells of the row that are not simulated.
+* 15 other cells of the row, whose bitlines are held at VDDP.
 cwire_bl0 BL0 0 8f  $ as in haust_array
 cwire_blb0 BLB0 0 8f  $ as in haust_array
 cwdrv_bl0 BL0 0 1.5f  $ drain of the 3 um write driver nfet
 cwdrv_blb0 BLB0 0 1.5f  $ as cwdrv_bl0
 cwire_wl15 WL15 0 10f  $ as in haust_array
-crow_wl15 WL15 0 11.6f  $ 15 cells at 0.77 fF (WL charge of one cell, scratch run at tt, schematic)
+xrow15_1 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_2 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_3 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_4 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_5 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_6 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_7 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_8 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_9 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_10 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_11 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_12 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_13 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_14 VDDP VDDP WL15 VDD 0 haust_bitcell
+xrow15_15 VDDP VDDP WL15 VDD 0 haust_bitcell
 
 * PRECHARGE AND CORE
 * Columns 1 to 15 have no cells. Their precharge holds them at VDDP.
@@ -82,13 +101,13 @@ xcore BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL
 + SAOB0 SAOB1 SAOB2 SAOB3 SAOB4 SAOB5 SAOB6 SAOB7 SAOB8 SAOB9 SAOB10 SAOB11 SAOB12 SAOB13 SAOB14 SAOB15
 + STOP VDDP VDD 0 haust_core
 
-.save v(BL0) v(BLB0) v(xcore.RBL) v(xcore.SAE)
-.tran 0.05n 2.5n
+.save v(WLEN) v(BL0) v(BLB0) v(xcore.RBL) v(xcore.DETA) v(xcore.SAE)
+.tran 0.02n 7.6n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata split.dat v(BL0) v(BLB0) v(xcore.RBL) v(xcore.SAE)
+wrdata split.dat v(WLEN) v(BL0) v(BLB0) v(xcore.RBL) v(xcore.DETA) v(xcore.SAE)
 .endc
 .end

@@ -18,7 +18,7 @@ def netlist():
         "",
         "* REPLICA AND SENSE ENABLE",
         "xreplica RWL RWLF WLEN RBL VDDP VDD VSS haust_replica",
-        "xsaedrv RBL WE WLEN STOP SAE SAET ISO VDDP VSS haust_saedrv",
+        "xsaedrv RBL RWL WE WLEN STOP DETA SAE SAET ISO VDDP VSS haust_saedrv",
         "",
         "* SENSE AMPLIFIERS",
     ]

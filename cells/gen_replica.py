@@ -48,19 +48,19 @@ def netlist(rbl_load_w, rbl_load_l, match_w, match_l):
 
     lines += [
         "* RBL LOAD",
-        f"xload RBL VSS sky130_fd_pr__cap_mim_m3_1 w={rbl_load_w} l={rbl_load_l}  $ C_R, about 200 fF, makes C_RBL 8 times C_BL, so the replica term is 2.1 times the driver term at ff, its worst corner (split bench, schematic)",
+        f"xload RBL VSS sky130_fd_pr__cap_mim_m3_1 w={rbl_load_w} l={rbl_load_l}  $ C_R sets the replica term of the split; the fast split stays near 0.4 VDDP at ss, and the replica term is several times the driver term at every corner (split bench)",
         "cwire_rbl RBL VSS 8f  $ 38 um of replica column at 0.2 fF/um",
         "",
         "* REPLICA WORDLINE LOADS",
         "* The 4 cells on each replica wordline load it less than 16 cells load a WL, so each gets the",
         "* missing gate load as a capacitor to keep RWL and WL rising together.",
-        f"xmatch_rwl RWL VSS sky130_fd_pr__cap_mim_m3_1 w={match_w} l={match_l}  $ 12 cells of 0.77 fF less the extra wire",
+        f"xmatch_rwl RWL VSS sky130_fd_pr__cap_mim_m3_1 w={match_w} l={match_l}  $ gate load of the 12 cells that RWL lacks against a WL, less the extra wire",
         f"xmatch_rwlf RWLF VSS sky130_fd_pr__cap_mim_m3_1 w={match_w} l={match_l}  $ as xmatch_rwl",
         "cwire_rwl RWL VSS 12f  $ 48 um across the array plus 10 um down the column at 0.2 fF/um",
         "cwire_rwlf RWLF VSS 12f  $ as cwire_rwl",
         "",
         "* PRECHARGE",
-        "xpre RBL WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ RBL back to 90% of VDDP 0.7 ns after WLEN falls at ss, which closes STOP and SAE",
+        "xpre RBL WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ restores RBL from ground while the cycle closes",
         "",
         ".ends",
     ]
@@ -68,4 +68,4 @@ def netlist(rbl_load_w, rbl_load_l, match_w, match_l):
 
 
 if __name__ == "__main__":
-    (HERE / "haust_replica.spice").write_text(netlist(10, 10, 1.8, 1.8))
+    (HERE / "haust_replica.spice").write_text(netlist(4.6, 4.6, 6.8, 6.8))

@@ -1,9 +1,38 @@
-.subckt haust_saedrv RBL WE WLEN STOP SAE SAET ISO VDDP VSS
+.subckt haust_saegroup DETA WEB SAE ISO SAET VDDP VSS
+
+* SAE
+* SAEB drives the SAE inverter alone, so SAE follows DETA by two lightly loaded stages.
+xsaeb_n SAEB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the timed edge is the fall
+xsaeb_p SAEB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ only resets SAE, so weak, which keeps the DETA load down
+xsae_n SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ SAE fall is not timed
+xsae_p SAE SAEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the SAE wire and one SAET buffer
+cwire_saeb SAEB VSS 1f  $ 5 um between the two inverters
+
+* ISOLATION
+* ISO = NAND(ISOB, WEB) rises with SAE and closes the isolation pfets. In a write it stays high.
+xisob_n ISOB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsaeb_n
+xisob_p ISOB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as xsaeb_p
+xiso_pa ISO ISOB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises 8 of the 32 isolation gates and a quarter of the ISO wire
+xiso_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ISO high through a write; WE moves only while idle
+xiso_na ISO ISOB iso_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ releases the isolation at the cycle close; not timed
+xiso_nb iso_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xiso_na
+cwire_isob ISOB VSS 1f  $ 5 um between the two gates
+
+* LATCH TAIL
+* SAET waits two stages after SAE, by which time ISO has closed the isolation pfets.
+xsaetb_n SAETB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the timed edge is the fall
+xsaetb_p SAETB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only resets SAET
+xsaet_n SAET SAETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ SAET fall is not timed
+xsaet_p SAET SAETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises four 1.5 um tails and a quarter of the SAET wire
+
+.ends
+
+.subckt haust_saedrv RBL RWL WE WLEN STOP DETA SAE SAET ISO VDDP VSS
 
 * ENABLES
-xwlenb_n WLENB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ turns the STOP detector on before RBL moves
-xwlenb_p WLENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ turns it off when the cycle closes
-xweb_n WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the SAE detector enable and the four ISO gates; WE moves only while idle
+xwlenb_n WLENB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resets the write timer while idle
+xwlenb_p WLENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xwlenb_n
+xweb_n WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the detector enable and the four ISO gates; WE moves only while idle
 xweb_p WEB WE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xweb_n
 xenb_na ENB WLEN ENB_S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ turns the SAE detector on before RBL moves
 xenb_nb ENB_S WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ as xenb_na
@@ -14,84 +43,58 @@ xenb_pb ENB WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * Ratioed detectors: the pull-up is fully on during an access, so the output rises quickly once RBL
 * has fallen far enough that the nfet can no longer hold it. A CMOS inverter would not do, because at
 * ss, -40 C its two thresholds add up to nearly VDDP and it switches about 170 ps after RBL crosses
-* VDDP/2. Each pull-up is off while its enable is low, so a detector draws current only from WLEN
-* rise to the trip.
-xdeta_n DETA RBL VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 5:4 to xdeta_p puts the trip at 0.45 to 0.56 VDDP over the five corners (split bench)
-xdeta_p DETA ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ raises four SAEB inverters and 48 um of wire, about 25 fF, so SAE follows the trip by 110 ps at ss (split bench, schematic); half the first cut's width, and half its current until the trip
+* VDDP/2. The pull-up is off while its enable is low, and RBL is released to ground once STOP has
+* risen, so the detector draws current only from WLEN rise to shortly after the trip. The same
+* output closes the wordlines through STOP.
+xdeta_n DETA RBL VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.958 as=1.958 pd=14.08 ps=14.08  $ 5:4 to xdeta_p, as the first cut's trip
+xdeta_p DETA ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ raises eight inverters, the STOP gate and 48 um of wire; 1.5 times the first cut, because every picosecond from the trip to SAE adds to the split in both speeds alike and so narrows the safe split over the fast one (split bench)
 xdeta_keep DETA WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA low in writes while RBL is low
-xdets_n DETS RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ same ratio as the SAE detector
-xdets_p DETS WLENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives only the STOP buffer; narrow, since it draws current from WLEN rise until the trip
+
+* RBL RELEASE
+* Once STOP has risen RBL is pulled to ground, so the detector nfets turn off and neither detector
+* draws current for the rest of the access. It also holds STOP on a write until WLEN falls.
+xrbl_dis RBL STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ RBL to ground before the cycle closes
+
+* WRITE TIMER
+* Two copies of the bit cell, each written through a copy of the access device and the write
+* driver's stack, the second from the first one's flip. The wordline therefore closes about two
+* cell write times after it opens, at every corner. Each stays flipped until the access ends.
+xw1_pg W1 RWL w1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ the cell's access device
+xw1_pgb W1B RWL VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ the other access device, on a bitline at VDDP
+xw1_drv w1_s WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.0609 as=0.435 pd=1.13 ps=3.58  $ the write driver's stack, off in reads
+xw1_pd W1 W1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the cell's pull-down
+xw1_pu W1 W1B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's pull-up
+xw1b_pd W1B W1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the cell's other inverter
+xw1b_pu W1B W1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's other inverter
+xw1_rst W1B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ flips the stage back while idle; wins easily over the 0.42 um pull-up
+xw2_pg W2 W1B w2_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ as xw1_pg
+xw2_pgb W2B W1B VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ as xw1_pgb
+xw2_drv w2_s WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.0609 as=0.435 pd=1.13 ps=3.58  $ as xw1_drv
+xw2_pd W2 W2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1_pd
+xw2_pu W2 W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xw1_pu
+xw2b_pd W2B W2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1b_pd
+xw2b_pu W2B W2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xw1b_pu
+xw2_rst W2B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1_rst
 
 * STOP BUFFER
-xstopb_n STOPB DETS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ light load on DETS
-xstopb_p STOPB DETS VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ light load on DETS
+xstopb_p0 STOPB DETA stopb_s VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=3.29  $ STOPB rise is not timed
+xstopb_p1 stopb_s W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=3.29 ps=3.58  $ STOPB rise is not timed
+xstopb_n0 STOPB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a read; four times the first cut, since the bitline goes on falling until the wordline closes
+xstopb_n1 STOPB W2B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a write from the write timer
 xstop_n STOP STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives 18 wordline driver inputs and the done stage
 xstop_p STOP STOPB VDDP VDDP sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ as xstop_n
 
 * LOCAL SAE DRIVERS
-* Four groups along the SA row, each beside its four SAs, so the last stage has no long wire. ISO,
-* NAND(SAEB, WEB), rises with SAE and closes the isolation pfets; SAET, two stages after SAE, turns
-* the latch tails on. In a write ISO stays high and SAE, SAET stay low.
-xsaeb0_n SAEB0 DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the timed edge is the fall
-xsaeb0_p SAEB0 DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ only resets SAE and releases ISO, so weak, which keeps the DETA load down
-xsae0_n SAE SAEB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ SAE fall is not timed
-xsae0_p SAE SAEB0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four of these raise the four SAET buffers and 48 um of wire, about 25 fF
-xiso0_pa ISO SAEB0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ISO rises one stage after SAEB falls, with SAE; raises 8 of the 32 isolation gates and a quarter of the ISO wire
-xiso0_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ISO high through a write; WE moves only while idle
-xiso0_na ISO SAEB0 iso0_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ releases the isolation after a write and at the cycle close; not timed
-xiso0_nb iso0_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ releases the isolation after a write and at the cycle close; not timed
-xsaetb0_n SAETB0 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the tail waits two stages after SAE, by which time ISO has closed the isolation pfets (avgcur waveform at tt)
-xsaetb0_p SAETB0 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only resets SAET
-xsaet0_n SAET SAETB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ SAET fall is not timed
-xsaet0_p SAET SAETB0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises four 1.5 um tails and a quarter of the SAET wire
-
-xsaeb1_n SAEB1 DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as group 0
-xsaeb1_p SAEB1 DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as group 0
-xsae1_n SAE SAEB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as group 0
-xsae1_p SAE SAEB1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as group 0
-xiso1_pa ISO SAEB1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as group 0
-xiso1_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xiso1_na ISO SAEB1 iso1_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ as group 0
-xiso1_nb iso1_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as group 0
-xsaetb1_n SAETB1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaetb1_p SAETB1 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaet1_n SAET SAETB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaet1_p SAET SAETB1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as group 0
-
-xsaeb2_n SAEB2 DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as group 0
-xsaeb2_p SAEB2 DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as group 0
-xsae2_n SAE SAEB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as group 0
-xsae2_p SAE SAEB2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as group 0
-xiso2_pa ISO SAEB2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as group 0
-xiso2_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xiso2_na ISO SAEB2 iso2_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ as group 0
-xiso2_nb iso2_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as group 0
-xsaetb2_n SAETB2 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaetb2_p SAETB2 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaet2_n SAET SAETB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaet2_p SAET SAETB2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as group 0
-
-xsaeb3_n SAEB3 DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as group 0
-xsaeb3_p SAEB3 DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as group 0
-xsae3_n SAE SAEB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as group 0
-xsae3_p SAE SAEB3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as group 0
-xiso3_pa ISO SAEB3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as group 0
-xiso3_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xiso3_na ISO SAEB3 iso3_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ as group 0
-xiso3_nb iso3_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as group 0
-xsaetb3_n SAETB3 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaetb3_p SAETB3 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaet3_n SAET SAETB3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as group 0
-xsaet3_p SAET SAETB3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as group 0
+* Four groups along the SA row, each beside its four SAs, so the last stage has no long wire.
+xgroup0 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup1 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup2 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup3 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
 
 * WIRE ESTIMATES
 cwire_deta DETA VSS 10f  $ 48 um along the SA row
 cwire_sae SAE VSS 10f  $ 48 um along the SA row
 cwire_saet SAET VSS 10f  $ 48 um along the SA row
 cwire_iso ISO VSS 10f  $ 48 um along the SA row
-cwire_saeb0 SAEB0 VSS 1f  $ 5 um between the two inverters
-cwire_saeb1 SAEB1 VSS 1f  $ as cwire_saeb0
-cwire_saeb2 SAEB2 VSS 1f  $ as cwire_saeb0
-cwire_saeb3 SAEB3 VSS 1f  $ as cwire_saeb0
 
 .ends
