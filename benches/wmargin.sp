@@ -1,4 +1,4 @@
-Write margin, row 15 of column 0 written from 1 to 0
+Write margin and restore, row 15 of column 0 written from 1 to 0
 .include cells/haust_core.spice
 .include cells/haust_bitcell.spice
 .include cells/haust_wldrv.spice
@@ -13,14 +13,17 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 
 .param spd=1
 .param t_wlen=0.3n
+.param t_close=4.3n
 
 * SUPPLIES
 vddp VDDP 0 {vdd}
 vdda VDD 0 {vdd}
 
 * CONTROLS
-* WLEN from a 100 ps edge through two inverters, WE and D0 set while idle. Row 15 is decoded.
-vstart START_SRC 0 pwl(0 0 {t_wlen} 0 {t_wlen+100p} {vdd})
+* WLEN from 100 ps edges through two inverters, WE and D0 set while idle. Row 15 is decoded.
+* WLEN falls long after the write timer has closed the wordline, and the precharge then restores
+* the bitline that the write driver pulled to ground.
+vstart START_SRC 0 pwl(0 0 {t_wlen} 0 {t_wlen+100p} {vdd} {t_close} {vdd} {t_close+100p} 0)
 rstart START_SRC START 100
 xwlenb START WLENB VDDP 0 bench_inv wn=1 wp=2
 xwlen WLENB WLEN VDDP 0 bench_inv wn=4 wp=8
@@ -103,13 +106,13 @@ xcore BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL
 + SAOB0 SAOB1 SAOB2 SAOB3 SAOB4 SAOB5 SAOB6 SAOB7 SAOB8 SAOB9 SAOB10 SAOB11 SAOB12 SAOB13 SAOB14 SAOB15
 + STOP VDDP VDD 0 haust_core
 
-.save v(WL15) v(xcell15.Q) v(xcell15.QB)
-.tran 0.01n 3n
+.save v(WLEN) v(WL15) v(BL0) v(BLB0) v(xcell15.Q) v(xcell15.QB)
+.tran 0.01n 6n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wmargin.dat v(WL15) v(xcell15.Q) v(xcell15.QB)
+wrdata wmargin.dat v(WLEN) v(WL15) v(BL0) v(BLB0) v(xcell15.Q) v(xcell15.QB)
 .endc
 .end
