@@ -69,13 +69,14 @@ def vwire(cell, metal, x, y1, y2, width=0.26):
     rect(cell, metal, x - width / 2, y1, x + width / 2, y2)
 
 
-def poly_pad(cell, x, y, width=0.27):
+def poly_pad(cell, x, y, width=0.27, metal=True):
     """Poly contact with li and a met1 landing; the li runs along x so that it clears the li above and below."""
     square(cell, "poly", x, y, width, 0.33)
     square(cell, "licon", x, y, 0.17)
     square(cell, "npc", x, y, max(width + 0.1, 0.37), 0.37)
     square(cell, "li", x, y, 0.33, 0.17)
-    mcon(cell, x, y)
+    if metal:
+        mcon(cell, x, y)
 
 
 def sd_contacts(cell, x, y0, width):
@@ -308,3 +309,273 @@ def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
             closed = db.Region([region.interacting(db.Region(near)).bbox() for near in region.sized(150).merged().each()])
         layout.clear_layer(index)
         cell.shapes(index).insert(closed)
+
+
+# REPLICA CELLS
+# Each cell has the six devices of haust_bitcell at its sizes: an nfet strip RBL, PG, Q, PD,
+# VSS, PD, QB, PG, BLB and a pfet strip Q, PU, VDD, PU, QB above it, with the inverter gates
+# shared by both strips. As in haust_replica, QB and BLB are tied to VDD, so Q rests low and
+# the cell pulls RBL whenever its wordline is high. Cells repeat along x in strips.
+
+STRIP_HEIGHT = 4.4
+
+
+def bitcell_sizes():
+    sizes = {}
+    for name, nodes, model, parameters in subcircuit("haust_bitcell")[1]:
+        sizes[name[1:].split("_")[0]] = (parameters["w"], parameters["l"])
+    return sizes
+
+
+def replica_cell(cell, x, sizes):
+    """One cell from x; returns its width."""
+    w_pg, l_pg = sizes["pg"]
+    w_pd, l_pd = sizes["pd"]
+    w_pu, l_pu = sizes["pu"]
+    c1 = x + 0.15 + 0.27 + l_pg / 2
+    c2 = c1 + l_pg / 2 + 0.4 + l_pd / 2
+    c3 = c2 + max(l_pd, l_pu) + 0.29 + 0.15
+    q_n, q_p = c1 + l_pg / 2 + 0.145, c2 - l_pu / 2 - 0.145
+    qb = c3 + l_pu / 2 + 0.325
+    c4 = qb + 0.145 + l_pg / 2
+    end = c4 + l_pg / 2 + 0.27
+    vss, vdd = (c2 + c3) / 2, c2 + l_pu / 2 + 0.145
+
+    # nfet strip
+    rect(cell, "diff", x + 0.15, 0, end, w_pg)
+    rect(cell, "diff", c2 - l_pd / 2 - 0.25, 0, c3 + l_pd / 2 + 0.25, w_pd)
+    for centre, length, top in ((c1, l_pg, w_pg), (c2, l_pd, w_pd), (c3, l_pd, w_pd), (c4, l_pg, w_pg)):
+        rect(cell, "poly", centre - length / 2, -0.13, centre + length / 2, top + 0.13)
+    for centre in (x + 0.275, q_n, qb, end - 0.125):
+        sd_contacts(cell, centre, 0, w_pg)
+    sd_contacts(cell, vss, 0, w_pd)
+    rect(cell, "li", qb - 0.085, 0.125, end - 0.04, 0.295)  # QB to BLB, both VDD
+
+    # access gates on the wordline line below
+    for centre in (c1, c4):
+        rect(cell, "poly", centre - l_pg / 2, -0.3, centre + l_pg / 2, 0)
+        poly_pad(cell, centre, -0.3)
+
+    # VSS straight down to the tap, RBL up to its line
+    vwire(cell, "li", vss, -0.85, 0.4, 0.17)
+    mcon(cell, x + 0.275, 0.21)
+    via(cell, x + 0.275, 0.21)
+
+    # pfet strip, gates shared with the pull-downs
+    bottom = w_pd + 0.595
+    rect(cell, "diff", q_p - 0.125, bottom, qb + 0.125, bottom + w_pu)
+    for centre in (c2, c3):
+        rect(cell, "poly", centre - l_pu / 2, bottom - 0.13, centre + l_pu / 2, bottom + w_pu + 0.13)
+        rect(cell, "poly", centre - l_pd / 2, w_pd, centre + l_pd / 2, bottom)
+        wide = max(l_pu, 0.27) / 2
+        rect(cell, "poly", centre - wide, w_pd + 0.13, centre + wide, bottom)
+    for centre in (q_p, vdd, qb):
+        sd_contacts(cell, centre, bottom, w_pu)
+    gap = w_pd + 0.275
+    vwire(cell, "li", q_n, 0.3, gap + 0.085, 0.17)
+    vwire(cell, "li", q_p, gap - 0.085, bottom + 0.2, 0.17)
+    rect(cell, "li", min(q_n, q_p) - 0.085, gap - 0.085, max(q_n, q_p) + 0.085, gap + 0.085)
+    vwire(cell, "li", qb, 0.3, bottom + 0.2, 0.17)
+
+    # Q to the gates of the second inverter through the gap
+    poly_pad(cell, c3, gap)
+    mcon(cell, q_n, gap)
+    hwire(cell, "met1", q_n - 0.16, c3 + 0.16, gap)
+
+    # QB gate to VDD above the pfet strip
+    pad = bottom + w_pu + 0.32
+    rect(cell, "poly", c2 - l_pu / 2, bottom + w_pu, c2 + l_pu / 2, pad)
+    poly_pad(cell, c2, pad, metal=False)
+    rect(cell, "li", c2, pad - 0.085, vdd + 0.085, pad + 0.085)
+    vwire(cell, "li", vdd, bottom + 0.2, STRIP_HEIGHT - 1.745, 0.17)
+    mcon(cell, vdd, bottom + w_pu / 2)
+    mcon(cell, qb, bottom + w_pu / 2)
+    return end + 0.15 - x
+
+
+def replica_strip(cell, x0, y0, count, sizes):
+    """count replica cells along x from (x0, y0), all on one wordline. The wordline line runs
+    at y0 - 0.3, RBL (met2) at y0 + 0.21, VDD over the pfet strip and on the upper tap, VSS on
+    the lower tap. Returns the strip's length."""
+    strip = layout.create_cell(f"core_replica_strip_{len(list(layout.each_cell()))}")
+    x = 0
+    for _ in range(count):
+        x += replica_cell(strip, x, sizes)
+    length = x
+    w_pd, w_pu = sizes["pd"][0], sizes["pu"][0]
+    bottom = w_pd + 0.595
+    nwell = bottom - 0.18
+    tap = STRIP_HEIGHT - 1.745
+    rect(strip, "nwell", -0.3, nwell, length + 0.3, tap + 0.385)
+    rect(strip, "psdm", -0.3, -1.2, length + 0.3, -0.49)
+    rect(strip, "nsdm", -0.3, -0.49, length + 0.3, nwell - 0.05)
+    rect(strip, "psdm", -0.3, nwell - 0.05, length + 0.3, tap - 0.33)
+    rect(strip, "nsdm", -0.3, tap - 0.33, length + 0.3, tap + 0.385)
+    tap_strip(strip, 0, length, -0.85, "psdm")
+    tap_strip(strip, 0, length, tap, "nsdm")
+    hwire(strip, "met2", 0, length, 0.21)
+    hwire(strip, "met1", 0, length, bottom + w_pu / 2)
+    hwire(strip, "met1", 0.3, length - 0.3, -0.3)
+    cell.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DVector(x0, y0))))
+    return length
+
+
+# NETLISTS
+# Device sizes come from the cells' own netlists, so the drawing follows them.
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def value(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def subcircuit(name):
+    """The subcircuit's ports and its elements as (name, nodes, model, parameters)."""
+    ports, elements, inside = None, [], False
+    for path in CELLS.glob("haust_*.spice"):
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt" and words[1] == name:
+                ports, inside = words[2:], True
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "xX":
+                parameters = dict(word.split("=") for word in words if "=" in word)
+                nodes = [word for word in words[1:] if "=" not in word]
+                elements.append((words[0], nodes[:-1], nodes[-1], {k: value(v) for k, v in parameters.items()}))
+        if ports is not None:
+            return ports, elements
+    sys.exit(f"core.py: subcircuit {name} not found in cells/")
+
+
+def flatten(name, prefix="", nets=None):
+    """Transistors and capacitors of a subcircuit, its own subcircuits expanded."""
+    ports, elements = subcircuit(name)
+    nets = nets or {}
+    found = []
+    for element, nodes, model, parameters in elements:
+        mapped = [nets.get(node, node if node in ports or not prefix else prefix + node) for node in nodes]
+        if model.startswith("sky130_fd_pr__"):
+            found.append((prefix + element, mapped, model, parameters))
+        else:
+            child_ports, _ = subcircuit(model)
+            found += flatten(model, prefix + element + "_", dict(zip(child_ports, mapped)))
+    return found
+
+
+# LOGIC BLOCK
+# The sense-enable driver is drawn from its netlist: nfets in a row under a channel, pfets in
+# a row over it, every terminal taken straight to its net's track in the channel. nfet
+# terminals sit on even columns and pfet terminals on odd ones, so the stubs never meet.
+
+COLUMN = 0.34
+FINGER = {"n": 2.3, "p": 3.0}
+
+
+def transistors(elements):
+    """(name, kind, drain, gate, source, width, length, fingers) of each transistor."""
+    found = []
+    for name, nodes, model, parameters in elements:
+        if "fet" not in model:
+            continue
+        kind = "p" if "pfet" in model else "n"
+        width, length = parameters["w"], parameters["l"]
+        fingers = max(1, -int(-width // FINGER[kind]))
+        found.append((name, kind, nodes[0], nodes[1], nodes[2], width, length, fingers))
+    return found
+
+
+def device(cell, kind, x, edge, drain, gate, source, width, length, fingers):
+    """One transistor with its fingers from column x; edge is the diffusion's channel side.
+    Returns the terminals as (x, net, is_gate) and the next free column."""
+    step = 2 * COLUMN * max(1, -int(-(length / 2 + 0.145) // (2 * COLUMN)))
+    finger = snap(width / fingers)
+    outward = -1 if kind == "n" else 1
+    inner = edge + outward * finger
+    last = x + 2 * step * fingers
+    rect(cell, "diff", x - 0.125, min(edge, inner), last + 0.125, max(edge, inner))
+    terminals = []
+    for k in range(2 * fingers + 1):
+        centre = x + k * step
+        if k % 2:
+            rect(cell, "poly", centre - length / 2, min(edge, inner) - 0.13, centre + length / 2, max(edge, inner) + 0.13)
+            pad = edge - outward * (0.275 if kind == "n" else 0.32)
+            rect(cell, "poly", centre - length / 2, min(edge, pad), centre + length / 2, max(edge, pad))
+            poly_pad(cell, centre, pad)
+            terminals.append((centre, gate, pad))
+        else:
+            net = source if k % 4 == 0 else drain
+            sd_contacts(cell, centre, min(edge, inner), finger)
+            terminals.append((centre, net, edge - outward * 0.2))
+    return terminals, last + 2 * COLUMN
+
+
+def logic_block(cell, x0, y0, tiers, external, reach):
+    """Tiers of nfet row, channel and pfet row, stacked upwards from (x0, y0). Nets in external
+    run on to x = reach. Returns {net: [track heights]} and the block's right edge and top."""
+    tracks, right, y = {}, x0, y0
+    for devices in tiers:
+        nfets = [d for d in devices if d[1] == "n"]
+        pfets = [d for d in devices if d[1] == "p"]
+        height_n = max([snap(d[5] / d[7]) for d in nfets] + [0.42])
+        height_p = max([snap(d[5] / d[7]) for d in pfets] + [0.42])
+
+        # channel tracks in order of appearance
+        nets = []
+        for rail, group in (("VSS", nfets), ("VDDP", pfets)):
+            for d in group:
+                for net in (d[4], d[3], d[2]):
+                    if net != rail and net not in nets:
+                        nets.append(net)
+        tap_n = y + 0.3
+        top_n = snap(tap_n + 0.5 + height_n)
+        level = {net: top_n + 0.76 + 0.46 * k for k, net in enumerate(nets)}
+        bottom_p = snap(top_n + 0.76 + 0.46 * (len(nets) - 1) + 0.8)
+        tap_p = snap(bottom_p + height_p + 0.5)
+
+        # rows
+        stubs, end = [], x0
+        for rail, group, edge, start, tap in (("VSS", nfets, top_n, x0, tap_n), ("VDDP", pfets, bottom_p, x0 + COLUMN, tap_p)):
+            x = start
+            for name, kind, drain, gate, source, width, length, fingers in group:
+                terminals, x = device(cell, kind, x, edge, drain, gate, source, width, length, fingers)
+                for xt, net, yt in terminals:
+                    if net == rail and yt != edge - (0.275 if kind == "n" else -0.32):
+                        vwire(cell, "li", xt, min(yt, tap), max(yt, tap), 0.17)
+                    elif net == rail:
+                        sys.exit(f"core.py: {name} has its gate on {rail}")
+                    else:
+                        stubs.append((xt, net, yt))
+            end = max(end, x)
+        right = max(right, end)
+
+        # wells, implants, taps
+        rect(cell, "psdm", x0 - 0.6, tap_n - 0.5, end + 0.3, tap_n + 0.33)
+        rect(cell, "nsdm", x0 - 0.6, tap_n + 0.33, end + 0.3, top_n + 0.4)
+        rect(cell, "nwell", x0 - 0.6, bottom_p - 0.7, end + 0.3, tap_p + 0.39)
+        rect(cell, "psdm", x0 - 0.6, bottom_p - 0.4, end + 0.3, tap_p - 0.33)
+        rect(cell, "nsdm", x0 - 0.6, tap_p - 0.33, end + 0.3, tap_p + 0.5)
+        tap_strip(cell, x0 - 0.6, end + 0.3, tap_n, "psdm")
+        tap_strip(cell, x0 - 0.6, end + 0.3, tap_p, "nsdm")
+
+        # stubs and tracks
+        placed = {}
+        for xt, net, yt in stubs:
+            via(cell, xt, yt, upright=True)
+            vwire(cell, "met2", xt, min(yt, level[net]) - 0.13, max(yt, level[net]) + 0.13, 0.14)
+            via(cell, xt, level[net])
+            placed.setdefault(net, []).append(xt)
+        for net, xs in placed.items():
+            xs.sort()
+            far = reach if net in external else xs[0]
+            hwire(cell, "met1", min(xs[0] - 0.16, far), max(xs[-1] + 0.16, far), level[net])
+            for a, b in zip(xs, xs[1:]):
+                if b - a < 0.6:
+                    rect(cell, "met2", a, level[net] - 0.16, b, level[net] + 0.16)
+            tracks.setdefault(net, []).append(level[net])
+        y = tap_p + 0.6
+    return tracks, right, y
