@@ -52,13 +52,13 @@ def via(cell, x, y, upright=False):
 def via2(cell, x, y):
     square(cell, "via2", x, y, 0.2)
     square(cell, "met2", x, y, 0.4)
-    square(cell, "met3", x, y, 0.4)
+    square(cell, "met3", x, y, 0.5)
 
 
 def via3(cell, x, y):
     square(cell, "via3", x, y, 0.2)
-    square(cell, "met3", x, y, 0.4)
-    square(cell, "met4", x, y, 0.4)
+    square(cell, "met3", x, y, 0.5)
+    square(cell, "met4", x, y, 0.5)
 
 
 def hwire(cell, metal, x1, x2, y, width=0.26):
@@ -510,13 +510,13 @@ def device(cell, kind, x, edge, drain, gate, source, width, length, fingers):
         else:
             net = source if k % 4 == 0 else drain
             sd_contacts(cell, centre, min(edge, inner), finger)
-            terminals.append((centre, net, edge - outward * 0.2))
+            terminals.append((centre, net, edge + outward * 0.25))
     return terminals, last + 2 * COLUMN
 
 
 def logic_block(cell, x0, y0, tiers, external, reach):
     """Tiers of nfet row, channel and pfet row, stacked upwards from (x0, y0). Nets in external
-    run on to x = reach. Returns {net: [track heights]} and the block's right edge and top."""
+    run on to x = reach[net]. Returns {net: [track heights]} and the block's right edge and top."""
     tracks, right, y = {}, x0, y0
     for devices in tiers:
         nfets = [d for d in devices if d[1] == "n"]
@@ -556,22 +556,26 @@ def logic_block(cell, x0, y0, tiers, external, reach):
         # wells, implants, taps
         rect(cell, "psdm", x0 - 0.6, tap_n - 0.5, end + 0.3, tap_n + 0.33)
         rect(cell, "nsdm", x0 - 0.6, tap_n + 0.33, end + 0.3, top_n + 0.4)
-        rect(cell, "nwell", x0 - 0.6, bottom_p - 0.7, end + 0.3, tap_p + 0.39)
+        rect(cell, "nwell", x0 - 0.8, bottom_p - 0.7, end + 0.5, tap_p + 0.39)
         rect(cell, "psdm", x0 - 0.6, bottom_p - 0.4, end + 0.3, tap_p - 0.33)
         rect(cell, "nsdm", x0 - 0.6, tap_p - 0.33, end + 0.3, tap_p + 0.5)
         tap_strip(cell, x0 - 0.6, end + 0.3, tap_n, "psdm")
         tap_strip(cell, x0 - 0.6, end + 0.3, tap_p, "nsdm")
+        for net, at in (("VSS", tap_n), ("VDDP", tap_p)):
+            hwire(cell, "met1", reach[net] - 0.2, x0 - 0.6, at, 0.5)
+            tracks.setdefault(net, []).append(at)
 
         # stubs and tracks
         placed = {}
         for xt, net, yt in stubs:
+            square(cell, "mcon", xt, yt, 0.17)
             via(cell, xt, yt, upright=True)
             vwire(cell, "met2", xt, min(yt, level[net]) - 0.13, max(yt, level[net]) + 0.13, 0.14)
             via(cell, xt, level[net])
             placed.setdefault(net, []).append(xt)
         for net, xs in placed.items():
             xs.sort()
-            far = reach if net in external else xs[0]
+            far = reach[net] - 0.2 if net in external else xs[0]
             hwire(cell, "met1", min(xs[0] - 0.16, far), max(xs[-1] + 0.16, far), level[net])
             for a, b in zip(xs, xs[1:]):
                 if b - a < 0.6:
@@ -579,3 +583,171 @@ def logic_block(cell, x0, y0, tiers, external, reach):
             tracks.setdefault(net, []).append(level[net])
         y = tap_p + 0.6
     return tracks, right, y
+
+
+# CORE
+
+def stack(cell, x, y, low, high):
+    """Vias from metal low up to metal high at (x, y), for low and high in 1 to 4."""
+    for level in range(low, high):
+        if level == 1:
+            via(cell, x, y, upright=True)
+        elif level == 2:
+            via2(cell, x, y)
+        else:
+            via3(cell, x, y)
+
+
+def mim(cell, x, y, width, length):
+    """MIM capacitor with capm from (x, y); its top plate is covered by met4."""
+    rect(cell, "capm", x, y, x + width, y + length)
+    rect(cell, "met4", x, y, x + width, y + length)
+    count_x = int((width - 0.48) / 0.4) + 1
+    count_y = int((length - 0.48) / 0.4) + 1
+    x0 = x + (width - (count_x - 1) * 0.4) / 2
+    y0 = y + (length - (count_y - 1) * 0.4) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            square(cell, "via3", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
+
+
+def draw(path):
+    top = layout.create_cell("haust_core")
+    sizes = bitcell_sizes()
+    replica = subcircuit("haust_replica")[1]
+    capacitors = {nodes[0]: (parameters["w"], parameters["l"]) for _, nodes, model, parameters in replica if "cap_mim" in model}
+
+    # REPLICA BLOCK
+    # Four strips of four cells: RWLF, RWL, then eight cells off as load, wordlines on VSS.
+    left = 4.0
+    strips = [1.2 + STRIP_HEIGHT * k for k in range(4)]
+    for y in strips:
+        length = replica_strip(top, left, y, 4, sizes)
+    right = left + length
+    tap_low, tap_high = -0.85, STRIP_HEIGHT - 1.745
+    vdd_line = sizes["pd"][0] + 0.595 + sizes["pu"][0] / 2
+
+    vwire(top, "met2", right + 0.5, strips[0] + 0.05, strips[3] + 0.37)
+    for y in strips:
+        hwire(top, "met2", right - 0.2, right + 0.63, y + 0.21)
+    vwire(top, "met2", left - 0.6, strips[0] + tap_low - 0.25, strips[3] - 0.1)
+    for y in [s + tap_low for s in strips] + [strips[2] - 0.3, strips[3] - 0.3]:
+        hwire(top, "met1", left - 0.8, left + 0.4, y, 0.26)
+        via(top, left - 0.6, y, upright=True)
+    vwire(top, "met2", left - 1.2, strips[0] + vdd_line - 0.2, strips[3] + tap_high + 0.2)
+    for y in strips:
+        for level in (vdd_line, tap_high):
+            hwire(top, "met1", left - 1.4, left + 0.3, y + level, 0.26)
+            via(top, left - 1.2, y + level, upright=True)
+    label(top, "met2", "VDD", left - 1.2, strips[1])
+
+    # MIM capacitors over the replica cells, on one VSS bottom plate
+    order = [("RWLF", capacitors["RWLF"]), ("RWL", capacitors["RWL"]), ("RBL", capacitors["RBL"])]
+    x, plate_bottom = left - 0.2, strips[0] + 0.3
+    caps = {}
+    for net, (width, length) in order:
+        mim(top, x, plate_bottom + 0.14, width, length)
+        caps[net] = (x, plate_bottom + 0.14, width, length)
+        x += width + 0.84
+    plate_right = x - 0.84 + 0.14
+    plate_top = plate_bottom + 0.28 + max(size[1] for _, size in order)
+    rect(top, "met3", left - 0.9, plate_bottom, plate_right, plate_top)
+    via2(top, left - 0.6, plate_bottom + 1.0)
+
+    # RWLF port on the first strip's wordline, with its capacitor
+    hwire(top, "met1", 1.0, left + 0.4, strips[0] - 0.3)
+    label(top, "met1", "RWLF", 1.2, strips[0] - 0.3)
+    x, y, width, length = caps["RWLF"]
+    hwire(top, "met4", 1.3, x + 0.5, y + length / 2, 0.6)
+    vwire(top, "met4", 1.5, strips[0] - 0.5, y + length / 2 + 0.3, 0.6)
+    stack(top, 1.5, strips[0] - 0.3, 1, 4)
+
+    # LOGIC BLOCK
+    elements = subcircuit("haust_saedrv")[1]
+    devices = transistors(flatten("haust_saedrv")) + transistors([e for e in replica if e[0] == "xpre"])
+    tiers, current, lengths = [], [], {"n": 0, "p": 0}
+    for d in devices:
+        step = 2 * COLUMN * max(1, -int(-(d[6] / 2 + 0.145) // (2 * COLUMN)))
+        size = 2 * step * d[7] + 2 * COLUMN
+        if lengths[d[1]] + size > 16 * PITCH and current:
+            tiers.append(current)
+            current, lengths = [], {"n": 0, "p": 0}
+        current.append(d)
+        lengths[d[1]] += size
+    tiers.append(current)
+    seen = {}
+    for k, tier in enumerate(tiers):
+        for d in tier:
+            for net in d[2:5]:
+                seen.setdefault(net, set()).add(k)
+    external = {net for net, where in seen.items() if len(where) > 1}
+    external |= {"RBL", "RWL", "WLEN", "WE", "STOP", "DETA", "SAE", "SAET", "ISO", "VSS", "VDDP"} & set(seen)
+    front = ["RWL", "RBL", "WLEN", "WE", "STOP", "DETA", "SAE"]
+    back = ["VSS", "VDDP", "SAET", "ISO"]
+    columns = [n for n in front if n in external] + sorted(external - set(front) - set(back)) + back
+    bus = {net: right + 1.6 + 0.8 * k for k, net in enumerate(columns)}
+    start = bus[columns[-1]] + 1.4
+
+    # SENSE AMPLIFIERS
+    sa = sense_amplifier()
+    for column in range(16):
+        top.insert(db.DCellInstArray(sa.cell_index(), db.DTrans(db.DVector(start + column * PITCH, 0))))
+        x = start + column * PITCH
+        label(top, "met2", f"BL{column}", x + SA_SPINES["BL"], 0.1)
+        label(top, "met2", f"BLB{column}", x + SA_SPINES["BLB"], 0.1)
+    end = start + 16 * PITCH
+    rect(top, "nwell", start - 0.4, 0.12, end + 0.4, 7.805)
+    for net, heights in SA_RAILS.items():
+        for y in heights:
+            hwire(top, "met1", bus[net] - 0.2, start, y, 0.26)
+            stack(top, bus[net], y, 1, 3)
+
+    # logic block over the sense amplifiers
+    base = strips[3] + tap_high + 0.8
+    tracks, logic_right, logic_top = logic_block(top, start, base, tiers, external, bus)
+    for net, heights in tracks.items():
+        if net in bus:
+            for y in heights:
+                stack(top, bus[net], y, 1, 3)
+
+    # replica connections to the bus
+    hwire(top, "met2", right + 0.5, bus["RBL"] + 0.2, strips[0] + 0.21)
+    via2(top, bus["RBL"], strips[0] + 0.21)
+    hwire(top, "met1", right - 0.3, bus["RWL"] + 0.2, strips[1] - 0.3)
+    stack(top, bus["RWL"], strips[1] - 0.3, 1, 3)
+    hwire(top, "met1", right, bus["VSS"] + 0.2, strips[0] + tap_low, 0.5)
+    stack(top, bus["VSS"], strips[0] + tap_low, 1, 3)
+    x, y, width, length = caps["RBL"]
+    hwire(top, "met4", x + width - 0.5, bus["RBL"] + 0.3, y + length / 2, 0.6)
+    via3(top, bus["RBL"], y + length / 2)
+    x, y, width, length = caps["RWL"]
+    vwire(top, "met4", x + width / 2, y + length - 0.5, plate_top + 0.8, 0.6)
+    hwire(top, "met4", x + width / 2 - 0.3, bus["RWL"] + 0.3, plate_top + 0.8, 0.6)
+    via3(top, bus["RWL"], plate_top + 0.8)
+
+    # bus columns
+    reach = {}
+    for net, x in bus.items():
+        ys = [y for y in tracks.get(net, [])]
+        ys += SA_RAILS.get(net, [])
+        ys += {"RBL": [strips[0] + 0.21, caps["RBL"][1] + caps["RBL"][3] / 2], "RWL": [strips[1] - 0.3, plate_top + 0.8],
+               "VSS": [strips[0] + tap_low]}.get(net, [])
+        vwire(top, "met3", x, min(ys) - 0.2, max(ys) + 0.2, 0.4)
+        label(top, "met3", net, x, max(ys))
+
+    # SA outputs up to the top edge on met4
+    for column in range(16):
+        for net, name in (("OUT", "SAO"), ("OUTB", "SAOB")):
+            x = start + column * PITCH + SA_SPINES[net]
+            stack(top, x, SA_HEIGHT - 0.25, 2, 4)
+            vwire(top, "met4", x, SA_HEIGHT - 0.45, logic_top, 0.3)
+            label(top, "met4", f"{name}{column}", x, logic_top - 0.2)
+
+    top.flatten(-1, True)
+    merge_layers(top)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/haust_core.gds")
