@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 all: signoff
 
-build: build/haust_ctrl.spice build/host_cells.spice
+build: build/haust_ctrl.spice build/host_cells.spice build/haust_core.gds
 
 build/haust_ctrl.spice: rtl/haust_ctrl.sv flow/synth_ctrl.ys flow/ctrl_netlist.py
 	mkdir -p build
@@ -21,6 +21,12 @@ build/haust_ctrl.spice: rtl/haust_ctrl.sv flow/synth_ctrl.ys flow/ctrl_netlist.p
 build/host_cells.spice: flow/kit_cells.py flow/ctrl_netlist.py
 	mkdir -p build
 	$(PYTHON) flow/kit_cells.py $@ dfxtp_1 buf_2 inv_1
+
+# The drawn core. KLayout's Python module is in PYTHON_EXE where that is set.
+PYTHON_EXE ?= python3
+build/haust_core.gds: layout/core.py cells/haust_bitcell.spice cells/haust_replica.spice cells/haust_saedrv.spice cells/haust_sa.spice
+	mkdir -p build
+	$(PYTHON_EXE) layout/core.py $@
 
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \
