@@ -3,7 +3,7 @@ HAUST read access at addresses 0 and 15, both polarities
 .include benches/stim/access.inc
 .include benches/macro.inc
 
-.save v(CLK) v(PD) v(DONE) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
+.save v(CLK) v(PD) v(DONE) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xmacro.WLEN)
 .tran 0.05n {t_stop}
 
 .control
@@ -11,6 +11,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata access.dat v(CLK) v(PD) v(DONE) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
+wrdata access.dat v(CLK) v(PD) v(DONE) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xmacro.WLEN)
 .endc
 .end

@@ -1,6 +1,7 @@
 HAUST CLK raised straight from DONE by a registered host
 .include cells/haust.spice
 .include build/host_cells.spice
+.include benches/stim/state.inc
 .include benches/stim/handshake.inc
 .param spd=1
 
@@ -12,13 +13,17 @@ vspd SPD_host 0 {spd*vdd}
 rspd SPD_host SPD 100
 
 * HOST
-* CLK follows DONE through one buffer, and the host's registers take their next value on that
-* CLK, as a host that starts each access the moment the macro is ready would.
-xclock DONE 0 0 VHOST VHOST CLK sky130_fd_sc_hd__buf_2
+* CLK follows DONE through one gate, and the host's registers take their next value on that
+* CLK, as a host that starts each access the moment the macro is ready would. FIRST gives the
+* first CLK after PD, which DONE cannot give because it stays low until that access completes.
+xclock DONE FIRST 0 0 VHOST VHOST CLK sky130_fd_sc_hd__or2_2
 xregister_we CLK WE_NEXT 0 0 VHOST VHOST WE sky130_fd_sc_hd__dfxtp_1
 xregister_a0 CLK A0_NEXT 0 0 VHOST VHOST A0 sky130_fd_sc_hd__dfxtp_1
 xregister_polarity CLK POLARITY_NEXT 0 0 VHOST VHOST POLARITY sky130_fd_sc_hd__dfxtp_1
 xpolarity POLARITY 0 0 VHOST VHOST POLARITY_N sky130_fd_sc_hd__inv_1
+.ic v(xregister_we.a_1059_315#)={vdd} v(xregister_we.a_891_413#)=0
+.ic v(xregister_a0.a_1059_315#)={vdd} v(xregister_a0.a_891_413#)=0
+.ic v(xregister_polarity.a_1059_315#)={vdd} v(xregister_polarity.a_891_413#)=0
 
 * MACRO
 xmacro CLK A0 0 0 0 POLARITY POLARITY_N POLARITY POLARITY_N POLARITY POLARITY_N POLARITY POLARITY_N POLARITY POLARITY_N POLARITY POLARITY_N POLARITY POLARITY_N POLARITY POLARITY_N WE SPD PD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE VDD VDDC 0 haust

@@ -1,5 +1,6 @@
 .include build/haust_ctrl.spice
 .include cells/haust_pwr.spice
+.include cells/haust_ctlbuf.spice
 .include cells/haust_rowdec.spice
 .include cells/haust_wldrv.spice
 .include cells/haust_array.spice
@@ -12,7 +13,11 @@
 .subckt haust CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE SPD PD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE VDD VDDC VSS
 
 * CONTROL
-xctrl CLK PD A0 A1 A2 A3 WE SPD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE_EV PGOOD WLEN AL0 AL1 AL2 AL3 WEL FAST DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 READY VDDC VSS haust_ctrl
+xctrl CLK PD A0 A1 A2 A3 WE SPD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE_EV PGOOD WLEN_CTRL AL0_CTRL AL1_CTRL AL2_CTRL AL3_CTRL WEL_CTRL FAST_CTRL DL0_CTRL DL1_CTRL DL2_CTRL DL3_CTRL DL4_CTRL DL5_CTRL DL6_CTRL DL7_CTRL DL8_CTRL DL9_CTRL DL10_CTRL DL11_CTRL DL12_CTRL DL13_CTRL DL14_CTRL DL15_CTRL READY VDDC VSS haust_ctrl
+* The controller's outputs reach the macro through buffers on VDDP, so their loads are drawn from VDD.
+* READY alone goes straight to the done stage: both stay powered in PD, where READY must hold DONE low
+* while VDDP is empty or ramping.
+xctlbuf WLEN_CTRL AL0_CTRL AL1_CTRL AL2_CTRL AL3_CTRL WEL_CTRL FAST_CTRL DL0_CTRL DL1_CTRL DL2_CTRL DL3_CTRL DL4_CTRL DL5_CTRL DL6_CTRL DL7_CTRL DL8_CTRL DL9_CTRL DL10_CTRL DL11_CTRL DL12_CTRL DL13_CTRL DL14_CTRL DL15_CTRL WLEN AL0 AL1 AL2 AL3 WEL FAST DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDDP VSS haust_ctlbuf
 xpwr PD VDDP PGOOD CLAMP VDD VSS haust_pwr
 
 * ROWS
@@ -36,6 +41,7 @@ cwire_stop STOP VSS 10f  $ 50 um from the SA row to the wordline drivers and don
 cwire_done_ev DONE_EV VSS 8f  $ 40 um back to the controller
 cwire_ready READY VSS 5f
 cwire_pgood PGOOD VSS 10f  $ 50 um to the controller, output latches and done stage
+cwire_fast FAST VSS 5f  $ 25 um to the replica wordline drivers
 cwire_al0 AL0 VSS 5f
 cwire_al1 AL1 VSS 5f
 cwire_al2 AL2 VSS 5f

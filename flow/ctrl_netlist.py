@@ -57,6 +57,74 @@ def read_subckts(path):
     return cells
 
 
+def device_lines(text):
+    """(index, words) of each transistor line of a kit subcircuit."""
+    lines = text.splitlines()
+    return lines, [(index, line.split()) for index, line in enumerate(lines)
+                   if line[:1] in "Xx" and len(line.split()) >= 6 and "fet_01v8" in line]
+
+
+def micrometres(value, what):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", value)
+    if not match:
+        fail(f"cannot read {what}={value}")
+    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+
+
+# Diffusion past the gate on each side, as in the hand-written cells: a contacted end takes
+# 0.29 um, a diffusion shared by two series devices half of that.
+END = 0.29
+SHARED = 0.145
+
+
+def with_junctions(text, pins):
+    """The kit subcircuit with ad, as, pd and ps on every transistor, from its width. A node
+    between exactly two devices of one polarity is taken as a diffusion that they share."""
+    lines, devices = device_lines(text)
+    def polarity(words):
+        return "p" if "pfet" in words[5] else "n"
+
+    diffusions = Counter()
+    for _, words in devices:
+        diffusions[words[1], polarity(words)] += 1
+        diffusions[words[3], polarity(words)] += 1
+    for index, words in devices:
+        if any(word.split("=")[0].lower() in ("ad", "as", "pd", "ps") for word in words):
+            fail(f"{words[0]} already has junction areas")
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in sizes:
+            fail(f"{words[0]} has no width")
+        width = micrometres(sizes["w"], "w")
+
+        def junction(node):
+            shared = node not in pins and diffusions[node, polarity(words)] == 2
+            length = SHARED if shared else END
+            return width * length, 2 * width + 2 * length
+
+        drain_area, drain_perimeter = junction(words[1])
+        source_area, source_perimeter = junction(words[3])
+        lines[index] += (f" ad={drain_area:.4g} as={source_area:.4g}"
+                         f" pd={drain_perimeter:.4g} ps={source_perimeter:.4g}")
+    return "\n".join(lines)
+
+
+def storage_nodes(name, text, pins):
+    """(node opposite to Q, node equal to Q) of a sequential kit cell's output latch."""
+    _, devices = device_lines(text)
+
+    def gates_on(node):
+        return {words[2] for _, words in devices if node in (words[1], words[3])} - set(pins)
+
+    opposite = gates_on("Q")
+    if len(opposite) != 1:
+        fail(f"{name}: Q is driven from {sorted(opposite)}, not from one inverter")
+    opposite = opposite.pop()
+    same = gates_on(opposite)
+    if len(same) != 1:
+        fail(f"{name}: {opposite} is driven from {sorted(same)}, not from one inverter")
+    return opposite, same.pop()
+
+
 def spice_name(name):
     """A[3] -> A3, and a flat name for anything SPICE would choke on."""
     match = re.fullmatch(r"(\w+)\[(\d+)\]", name)
@@ -188,9 +256,18 @@ def main():
         out.write("\n")
         for label, kind, nodes in instances:
             out.write(f"{label} {' '.join(nodes)} {kind}\n")
+
+        # Every latch and flop starts with Q low, from .ic rather than the operating point.
+        starts = []
+        for label, kind, _ in instances:
+            if SEQUENTIAL.match(kind):
+                opposite, same = storage_nodes(kind, kit[kind][1], kit[kind][0])
+                starts.append(f"v({label}.{opposite})={{vdd}} v({label}.{same})=0")
+        for start in range(0, len(starts), 4):
+            out.write(".ic " + " ".join(starts[start:start + 4]) + "\n")
         out.write(f".ends {TOP}\n\n")
         for kind in used:
-            out.write(kit[kind][1] + "\n\n")
+            out.write(with_junctions(kit[kind][1], kit[kind][0]) + "\n\n")
 
     counts = Counter(kind for _, kind, _ in instances)
     print(f"{TOP}: {len(instances)} cells")

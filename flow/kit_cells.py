@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from ctrl_netlist import LIBRARY, fail, kit_spice, read_subckts
+from ctrl_netlist import LIBRARY, fail, kit_spice, read_subckts, with_junctions
 
 
 def main():
@@ -14,7 +14,7 @@ def main():
         full = f"{LIBRARY}__{name}"
         if full not in cells:
             fail(f"the kit has no cell {full}")
-        texts.append(cells[full][1])
+        texts.append(with_junctions(cells[full][1], cells[full][0]))
     with open(output, "w") as out:
         out.write("\n".join(texts) + "\n")
 

@@ -43,9 +43,9 @@ yosys abc -dont_use *lpflow* -liberty $liberty
 yosys opt_clean -purge
 
 # DRIVE
-# WLEN carries about 150 fF (precharge gates, wordline and write drivers), and input_hold closes
+# WLEN drives only its VDDP buffer, and input_hold closes
 # 22 latches right after CLK rise, which sets the hold time of the inputs.
-upsize WLEN 4
+upsize WLEN 2
 upsize input_hold 4
 
 # TIES AND BUFFERS

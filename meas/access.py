@@ -2,28 +2,39 @@ import macro
 import stimulus
 import waveform
 
-vdd = waveform.env_float("SIGNOFF_VDD")
-schedule = stimulus.access()
-waves = macro.load("access", schedule)
 
-access = []
-q_to_done = []
-previous = None
-for cycle in schedule.cycles:
-    if cycle.kind != "read":
-        continue
-    if cycle.note.startswith("measured"):
-        done = macro.done_edge(waves, schedule, cycle, vdd)
-        if done is None:
-            raise waveform.MeasError(f"read at {cycle.clk:.4g} s: no DONE before the next CLK")
-        word = macro.word_at(waves, done, vdd)
-        if word != cycle.data:
-            raise waveform.MeasError(f"read at {cycle.clk:.4g} s returned {word:#06x}, not {cycle.data:#06x}")
-        last = macro.last_q_edge(waves, cycle, previous, vdd, before=done)
-        access.append(last - cycle.clk50)
-        q_to_done.append(done - last)
-    previous = cycle.data
+def main():
+    vdd = waveform.env_float("SIGNOFF_VDD")
+    schedule = stimulus.access()
+    waves = macro.load("access", schedule, ["v(xmacro.wlen)"])
 
-waveform.emit("t_access_ns", max(access) * 1e9)
-waveform.emit("t_access_best_ns", min(access) * 1e9)
-waveform.emit("q_to_done_ns", min(q_to_done) * 1e9)
+    access = []
+    q_to_done = []
+    clk_to_wlen = []
+    previous = None
+    for cycle in schedule.cycles:
+        if cycle.kind != "read":
+            continue
+        if cycle.note.startswith("measured"):
+            done = macro.done_edge(waves, schedule, cycle, vdd)
+            if done is None:
+                raise waveform.MeasError(f"read at {cycle.clk:.4g} s: no DONE before the next CLK")
+            word = macro.word_at(waves, done, vdd)
+            if word != cycle.data:
+                raise waveform.MeasError(f"read at {cycle.clk:.4g} s returned {word:#06x}, not {cycle.data:#06x}")
+            last = macro.last_q_edge(waves, cycle, previous, vdd, before=done)
+            wlen = waveform.first_crossing(waves.time, waves["v(xmacro.wlen)"], vdd / 2, "rise",
+                                           cycle.clk, done, what="WLEN")
+            access.append(last - cycle.clk50)
+            q_to_done.append(done - last)
+            clk_to_wlen.append(wlen - cycle.clk50)
+        previous = cycle.data
+
+    waveform.emit("t_access_ns", max(access) * 1e9)
+    waveform.emit("t_access_best_ns", min(access) * 1e9)
+    waveform.emit("q_to_done_ns", min(q_to_done) * 1e9)
+    waveform.emit("clk_to_wlen_ns", max(clk_to_wlen) * 1e9)
+    waveform.emit("done_glitches", macro.done_glitches(waves, macro.boundaries(schedule), vdd))
+
+
+macro.run("access", main)

@@ -1,3 +1,5 @@
+import sys
+
 import waveform
 from stimulus import EDGE
 
@@ -63,3 +65,44 @@ def compare_reads(waves, schedule, vdd):
             else:
                 hold += bin(word_at(waves, done, vdd) ^ last_read).count("1")
     return wrong, hold, checked, missing
+
+
+def boundaries(schedule):
+    """Times that open a window of allowed DONE edges, each with its kind."""
+    marks = [(0.0, "quiet")]
+    for rise, fall in schedule.pd:
+        if rise is not None:
+            marks.append((rise + EDGE / 2, "pd"))
+        marks.append((fall + EDGE / 2, "quiet"))
+    marks += [(cycle.clk50, "clk") for cycle in schedule.cycles]
+    return sorted(marks)
+
+
+def done_glitches(waves, marks, vdd, name="v(done)"):
+    """DONE edges beyond one fall per accepted CLK edge or PD entry and one rise per access.
+
+    After an accepted edge DONE may fall (if it was high) and rise once; after PD rises it may
+    fall once; from PD falling to the first CLK it must not move. Every further crossing of VDD/2
+    in a window counts, so a dip is two edges.
+    """
+    time = waves.time
+    value = waves[name]
+    edges = waveform.crossings(time, value, vdd / 2, "either")
+    count = 0
+    for index, (start, kind) in enumerate(marks):
+        stop = marks[index + 1][0] if index + 1 < len(marks) else time[-1]
+        if start < time[0] or start > time[-1]:
+            raise waveform.MeasError(f"window at {start:.4g} s is outside the record")
+        high = waveform.value_at(time, value, start) > vdd / 2
+        allowed = {"clk": 2 if high else 1, "pd": 1 if high else 0, "quiet": 0}[kind]
+        inside = int(((edges >= start) & (edges < stop)).sum())
+        count += max(0, inside - allowed)
+    return count
+
+
+def run(name, measure):
+    """Runs a measurement and ends a failed one with a one-line error."""
+    try:
+        measure()
+    except waveform.MeasError as error:
+        sys.exit(f"{name}: {error}")

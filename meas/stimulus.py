@@ -21,6 +21,7 @@ class Cycle:
     address: int
     data: int = 0        # written word, or the word a read must return
     note: str = ""
+    high: float = CLK_HIGH
 
     @property
     def clk50(self):
@@ -128,6 +129,14 @@ def avgcur():
                     measure={"window": (warm, warm + 16 * PERIOD)})
 
 
+# First CLK after PD falls in the later wake-ups of the wake bench. They span the PGOOD rise at
+# ss, which comes about 8 to 9 ns after PD falls.
+WAKE_FIRST_CLKS = [5e-9, 7e-9, 8e-9, 9e-9, 10e-9]
+WAKE_PD = 20e-9          # long enough to empty VDDP at every corner
+WAKE_SECOND = 20e-9      # second read after PD falls
+WAKE_LENGTH = 30e-9      # PD falling to the next PD rise
+
+
 def wake():
     wake1 = 2e-9
     first = wake1 + WAKE_WAIT
@@ -136,9 +145,42 @@ def wake():
     cycles = _sequence(first, steps)
     pd_rise = cycles[-1].clk + PERIOD
     pd_fall = pd_rise + 40e-9
+    pd = [(None, wake1), (pd_rise, pd_fall)]
     cycles.append(Cycle(pd_fall + PD_FIRST_CLK, "read", 5, word, "first after PD"))
-    return Schedule("wake", pd_fall + 25e-9, cycles, pd=[(None, wake1), (pd_rise, pd_fall)],
-                    measure={"pd_fall": pd_fall})
+    cycles.append(Cycle(pd_fall + WAKE_SECOND, "read", 6, word ^ MASK))
+
+    # Each later wake-up reads words 5 and 6 in turn, so every Q bit moves on each read.
+    fall = pd_fall
+    for index, delay in enumerate(WAKE_FIRST_CLKS):
+        rise = fall + WAKE_LENGTH
+        fall = rise + WAKE_PD
+        pd.append((rise, fall))
+        cycles.append(Cycle(fall + delay, "read", 5, word, f"first after PD, {delay * 1e9:g} ns"))
+        cycles.append(Cycle(fall + WAKE_SECOND, "read", 6, word ^ MASK))
+    return Schedule("wake", fall + WAKE_LENGTH, cycles, pd=pd, measure={"pd_fall": pd_fall})
+
+
+# Duty bench: CLK high 1 ns, then 9 ns, in 10 ns cycles. Consecutive reads return opposite
+# words, so every Q bit moves on each read.
+DUTY_HIGHS = [1e-9, 9e-9]
+
+
+def duty():
+    wake = 2e-9
+    first = wake + PD_FIRST_CLK
+    cycles = [Cycle(first, "write", 15, 0x0F0F, "first after PD")]
+    start = first + WAKE_WAIT
+    for phase, high in enumerate(DUTY_HIGHS):
+        base = 8 * phase
+        words = [checkerboard_word(address, inverse=phase == 1) for address in range(4)]
+        steps = [("write", base + address, words[address]) for address in range(4)]
+        steps += [("read", base + address, words[address]) for address in (0, 1, 2, 3, 0, 1)]
+        steps += [("write", base + 1, words[0]), ("read", base + 1, words[0]), ("read", base + 3, words[3]),
+                  ("read", base + 2, words[2])]
+        for step in steps:
+            cycles.append(Cycle(start, *step, high=high))
+            start += PERIOD
+    return Schedule("duty", start, cycles, pd=[(None, wake)])
 
 
 def pdcur():
@@ -152,8 +194,46 @@ def pdcur():
                     measure={"pd_rise": pd_rise, "window": (stop - 21e-9, stop - 1e-9)})
 
 
+# Controller bench: in each of 41 wake-ups the first CLK rises from 1 ns before to 1 ns after
+# PGOOD, in 50 ps steps, and a second CLK follows once DONE is back.
+CTRL_OFFSETS = [(index - 20) * 50e-12 for index in range(41)]
+CTRL_PGOOD = 6e-9        # PD falling to PGOOD rising
+CTRL_SECOND = 20e-9      # PD falling to the second CLK
+CTRL_SECOND_HIGH = 5e-9  # the second access ends with CLK still high
+CTRL_LENGTH = 30e-9      # PD falling to the next PD rise
+CTRL_PD = 4e-9
+CTRL_PGOOD_FALL = 0.1e-9  # PD rising to PGOOD falling
+
+
+def ctrlwake():
+    fall = 2e-9
+    cycles = []
+    pd = [(None, fall)]
+    pgood = []
+    for index, offset in enumerate(CTRL_OFFSETS):
+        cycles.append(Cycle(fall + CTRL_PGOOD + offset, "read", 0, 0, f"first after PD, {offset * 1e9:+.2f} ns",
+                            high=2e-9))
+        cycles.append(Cycle(fall + CTRL_SECOND, "read", 0, 0, high=CTRL_SECOND_HIGH))
+        rise = fall + CTRL_LENGTH
+        if index + 1 == len(CTRL_OFFSETS):
+            pgood.append((fall + CTRL_PGOOD, rise + 10e-9))
+            break
+        pgood.append((fall + CTRL_PGOOD, rise + CTRL_PGOOD_FALL))
+        fall = rise + CTRL_PD
+        pd.append((rise, fall))
+    return Schedule("ctrlwake", rise, cycles, pd=pd, measure={"pgood": pgood})
+
+
+def ctrlwake_spice():
+    schedule = ctrlwake()
+    points = [(0.0, 0)]
+    for rise, fall in schedule.measure["pgood"]:
+        points += [(rise, 1), (fall, 0)]
+    return spice(schedule) + "\n".join(_source("pgood", "PGOOD", points)) + "\n"
+
+
 SCHEDULES = {"checker": checker, "decode": decode, "access": access, "avgcur": avgcur,
-             "wake": wake, "pdcur": pdcur}
+             "wake": wake, "pdcur": pdcur, "duty": duty}
 
 
 # Handshake bench: CLK follows DONE through a buffer, so the host register's inputs change by
@@ -172,6 +252,7 @@ HANDSHAKE_PHASES = [
     (0, 0, 0),
 ]
 HANDSHAKE_STOP = HANDSHAKE_WAKE + len(HANDSHAKE_PHASES) * HANDSHAKE_PHASE
+HANDSHAKE_FIRST_HIGH = 1e-9     # the host's first CLK after PD, which DONE cannot raise
 
 
 def handshake_word(polarity):
@@ -187,6 +268,8 @@ def handshake_spice():
     lines = ["* generated by meas/stimulus.py for the handshake bench; do not edit",
              f".param t_stop={HANDSHAKE_STOP * 1e9:.4f}n"]
     lines += _source("pd", "PD", [(0.0, 1), (HANDSHAKE_WAKE, 0)])
+    first = HANDSHAKE_WAKE + PD_FIRST_CLK
+    lines += _source("first", "FIRST", [(0.0, 0), (first, 1), (first + HANDSHAKE_FIRST_HIGH, 0)])
     lines += _source("next_we", "WE_NEXT", points(0))
     lines += _source("next_a0", "A0_NEXT", points(1))
     lines += _source("next_polarity", "POLARITY_NEXT", points(2))
@@ -222,7 +305,7 @@ def _source(name, node, points, columns=4):
 def spice(schedule):
     clk = [(0.0, 0)]
     for cycle in schedule.cycles:
-        clk += [(cycle.clk, 1), (cycle.clk + CLK_HIGH, 0)]
+        clk += [(cycle.clk, 1), (cycle.clk + cycle.high, 0)]
 
     def held(value_of):
         points = [(0.0, value_of(schedule.cycles[0]))]
@@ -249,12 +332,26 @@ def spice(schedule):
     return "\n".join(lines) + "\n"
 
 
+def state_spice(rows=16, columns=16, bits=16):
+    """Start state of the macro's storage: every Q latch and every array cell at 0."""
+    lines = ["* generated by meas/stimulus.py: start state of the whole-macro benches; do not edit"]
+    for bit in range(bits):
+        lines.append(f".ic v(xmacro.xout.QL{bit})=0 v(xmacro.xout.QB{bit})={{vdd}}")
+    for row in range(rows):
+        for column in range(columns):
+            cell = f"xmacro.xarray.xcell_{row}_{column}"
+            lines.append(f".ic v({cell}.Q)=0 v({cell}.QB)={{vdd}}")
+    return "\n".join(lines) + "\n"
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, make in SCHEDULES.items():
         (folder / f"{name}.inc").write_text(spice(make()))
     (folder / "handshake.inc").write_text(handshake_spice())
+    (folder / "state.inc").write_text(state_spice())
+    (folder / "ctrlwake.inc").write_text(ctrlwake_spice())
 
 
 if __name__ == "__main__":

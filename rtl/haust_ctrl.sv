@@ -17,36 +17,45 @@ module haust_ctrl (
 );
 
     logic start;        // access in progress, held until the done event
-    logic armed;        // idle and powered while CLK was low
-    logic waking;       // periphery still coming up after PD
+    logic woken;        // an edge has been taken since PD
+    logic low_seen;     // CLK has been low since the last accepted edge
+    logic armed;        // powered, closed and CLK low since, so a CLK edge starts an access
     logic start_clear;
-    logic armed_clear;
-
-    assign waking = !PGOOD;
 
     // ACCESS START
+    // The first edge after PD is taken whatever PGOOD does, because the flop's input does not
+    // depend on PGOOD. Only WLEN waits for it.
     assign start_clear = PD | DONE_EV;
 
     always_ff @(posedge CLK or posedge start_clear)
         if (start_clear)
             start <= 1'b0;
         else
-            start <= armed | waking;
+            start <= start | armed | !woken;
 
-    // The done event also clears armed, so that a CLK edge caught by the latch but missed by the
-    // start flop (an edge right at PGOOD rise) cannot hold WLEN high until CLK falls. With start and
-    // DONE_EV in the clear, the latch input reduces to PGOOD.
-    assign armed_clear = PD | start | DONE_EV;
-
+    // woken follows start rather than CLK, so it can never disagree with the start flop about an
+    // edge that came close to the end of PD. Its input holds its own value, because a plain !PD
+    // would race the latch's gate when PD falls and set woken with no edge at all.
     always_latch
-        if (armed_clear)
-            armed = 1'b0;
-        else if (!CLK)
-            armed = PGOOD;
+        if (PD | start)
+            woken = !PD & (start | woken);
+
+    // CYCLE STATE
+    // low_seen is set while CLK is low and cleared while CLK is high during an access. Its input
+    // keeps the stored value across both gate transitions that can race it: CLK rising on an
+    // idle macro, and start falling while CLK is still high.
+    always_latch
+        if (!CLK | start)
+            low_seen = !CLK | (low_seen & !start);
+
+    // armed leaves start out: the CLK term of WLEN must fall only after start has risen, which
+    // low_seen ensures, because it is cleared through start.
+    assign armed = !PD & PGOOD & woken & !DONE_EV & low_seen;
 
     // WORDLINE ENABLE
     // CLK reaches WLEN through this one AND-OR term. The flop only holds WLEN once CLK & armed has
-    // gone, so its clock-to-Q is never on the path.
+    // gone, so its clock-to-Q is never on the path. armed rises only while CLK is low, so the term
+    // cannot pulse at the end of a cycle.
     assign WLEN = (CLK & armed) | (start & PGOOD);
 
     // INPUT LATCHES
@@ -70,8 +79,8 @@ module haust_ctrl (
     assign FAST = spd_latched & !WEL;
 
     // HANDSHAKE
-    // With CLK low, READY also waits for armed, so that a host edge raised at READY is never
-    // earlier than the latch that accepts it.
-    assign READY = !PD & PGOOD & !start & !DONE_EV & (armed | CLK);
+    // READY is a function of state alone. An access that ends with CLK still high raises READY
+    // only once CLK has fallen, so a host edge raised at READY is always accepted.
+    assign READY = armed & !start;
 
 endmodule

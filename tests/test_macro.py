@@ -34,6 +34,20 @@ def test_checker_counts(tmp_path, case, errors, missing):
     assert figures["bits_checked"] == 768
 
 
+@pytest.mark.parametrize("case, glitches, missing, errors", [
+    ("macro_checker_good.dat", 0, 0, 0),
+    ("macro_checker_glitch.dat", 2, 0, 0),     # one dip is a fall and a rise too many
+    ("macro_checker_nodone.dat", 0, 1, 16),    # a missing rise is no glitch, but the read fails
+    ("macro_checker_swap.dat", 0, 1, 16),      # DONE rises at CLK and falls at the end
+])
+def test_checker_done_edges(tmp_path, case, glitches, missing, errors):
+    code, figures, _ = run("checker.py", "checker", case, tmp_path)
+    assert code == 0
+    assert figures["done_glitches"] == glitches
+    assert figures["missing_done"] == missing
+    assert figures["errors"] == errors
+
+
 def test_checker_hold_errors_are_counted_apart(tmp_path):
     _, figures, _ = run("checker.py", "checker", "macro_checker_hold.dat", tmp_path)
     assert figures["hold_errors"] == 16 and figures["read_errors"] == 0
@@ -47,6 +61,8 @@ def test_access_takes_the_worst_read_in_either_order(tmp_path, case):
     assert figures["t_access_best_ns"] == pytest.approx(1.15, abs=0.002)
     # DONE starts 0.8 ns after the last Q edge ends, and each edge lasts 50 ps.
     assert figures["q_to_done_ns"] == pytest.approx(0.85, abs=0.002)
+    assert figures["clk_to_wlen_ns"] == pytest.approx(0.7, abs=0.002)
+    assert figures["done_glitches"] == 0
 
 
 def test_access_refuses_wrong_data(tmp_path):
@@ -62,10 +78,55 @@ def test_wake_time(tmp_path):
     assert figures["t_wake_ns"] == pytest.approx(0.55 + 1.5 - 0.025, abs=0.002)
 
 
-def test_wake_refuses_a_full_vddp(tmp_path):
-    code, figures, stderr = run("wake.py", "wake", "macro_wake_full.dat", tmp_path)
-    assert code != 0 and "t_wake_ns" not in figures
-    assert "VDDP" in stderr
+@pytest.mark.parametrize("case", ["macro_wake_full.dat", "macro_wake_full_late.dat"])
+def test_wake_refuses_a_full_vddp(tmp_path, case):
+    code, figures, stderr = run("wake.py", "wake", case, tmp_path)
+    assert code != 0 and not figures
+    assert stderr.startswith("wake: ") and "VDDP" in stderr and len(stderr.strip().splitlines()) == 1
+
+
+def test_wake_reads_every_wakeup(tmp_path):
+    code, figures, _ = run("wake.py", "wake", "macro_wake_good.dat", tmp_path)
+    assert code == 0
+    assert figures["wake_errors"] == 0 and figures["done_glitches"] == 0
+    # 15 accesses, of which 13 are reads of 16 bits.
+    assert figures["wake_bits_checked"] == 13 * 16
+
+
+def test_wake_counts_a_wrong_bit_in_a_later_wakeup(tmp_path):
+    code, figures, _ = run("wake.py", "wake", "macro_wake_flip.dat", tmp_path)
+    assert code == 0
+    assert figures["wake_errors"] == 1
+    assert figures["t_wake_ns"] == pytest.approx(0.55 + 1.5 - 0.025, abs=0.002)
+
+
+@pytest.mark.parametrize("case, errors, glitches", [
+    ("macro_duty_good.dat", 0, 0),
+    ("macro_duty_glitch.dat", 0, 2),
+    ("macro_duty_flip.dat", 1, 0),
+])
+def test_duty(tmp_path, case, errors, glitches):
+    code, figures, _ = run("duty.py", "duty", case, tmp_path)
+    assert code == 0
+    assert figures["errors"] == errors
+    assert figures["done_glitches"] == glitches
+    assert figures["bits_checked"] == 288
+
+
+@pytest.mark.parametrize("case, lost, early, glitches", [
+    ("macro_ctrlwake_good.dat", 0, 0, 0),
+    ("macro_ctrlwake_lost.dat", 1, 0, 0),
+    ("macro_ctrlwake_early.dat", 0, 1, 0),
+    ("macro_ctrlwake_glitch.dat", 0, 0, 2),
+])
+def test_ctrlwake(tmp_path, case, lost, early, glitches):
+    code, figures, _ = run("ctrlwake.py", "ctrlwake", case, tmp_path)
+    assert code == 0
+    assert figures["lost_edges"] == lost
+    assert figures["extra_starts"] == 0
+    assert figures["early_starts"] == early
+    assert figures["ready_glitches"] == glitches
+    assert figures["wakeups"] == 41
 
 
 def test_pd_current_sign_and_scale(tmp_path):
@@ -82,19 +143,52 @@ def test_average_current(tmp_path):
     assert figures["errors"] == 0
 
 
-@pytest.mark.parametrize("script, bench", [("checker.py", "checker"), ("access.py", "access"),
-                                           ("wake.py", "wake"), ("pdcur.py", "pdcur"), ("avgcur.py", "avgcur")])
-def test_missing_record_fails(tmp_path, script, bench):
+SCRIPTS = [("checker.py", "checker", "macro_checker_good.dat"), ("access.py", "access", "macro_access_late0.dat"),
+           ("wake.py", "wake", "macro_wake_good.dat"), ("pdcur.py", "pdcur", "macro_pdcur_good.dat"),
+           ("avgcur.py", "avgcur", "macro_avgcur_good.dat"), ("duty.py", "duty", "macro_duty_good.dat"),
+           ("ctrlwake.py", "ctrlwake", "macro_ctrlwake_good.dat"),
+           ("handshake.py", "handshake", "macro_handshake_good.dat")]
+
+
+def one_line_error(stderr, bench):
+    return stderr.startswith(f"{bench}: ") and len(stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("script, bench, case", SCRIPTS)
+def test_missing_record_fails(tmp_path, script, bench, case):
     code, figures, stderr = run(script, bench, None, tmp_path)
     assert code != 0 and not figures
-    assert "missing" in stderr
+    assert "missing" in stderr and one_line_error(stderr, bench)
 
 
-def test_truncated_checker_record_fails(tmp_path):
-    lines = (CASES / "macro_checker_good.dat").read_text().splitlines()
-    (tmp_path / "checker.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    code, figures, _ = run("checker.py", "checker", None, tmp_path)
-    assert code != 0 and "errors" not in figures
+@pytest.mark.parametrize("script, bench, case", SCRIPTS)
+def test_truncated_record_fails(tmp_path, script, bench, case):
+    lines = (CASES / case).read_text().splitlines()
+    (tmp_path / f"{bench}.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    code, figures, stderr = run(script, bench, None, tmp_path)
+    assert code != 0 and not figures
+    assert one_line_error(stderr, bench)
+
+
+@pytest.mark.parametrize("script, bench, case", SCRIPTS)
+def test_garbled_record_fails(tmp_path, script, bench, case):
+    lines = (CASES / case).read_text().splitlines()
+    fields = lines[len(lines) // 3].split()
+    fields[3] = "0.9x"
+    lines[len(lines) // 3] = " ".join(fields)
+    (tmp_path / f"{bench}.dat").write_text("\n".join(lines) + "\n")
+    code, figures, stderr = run(script, bench, None, tmp_path)
+    assert code != 0 and not figures
+    assert one_line_error(stderr, bench)
+
+
+@pytest.mark.parametrize("script, bench, case", SCRIPTS)
+def test_record_cut_inside_its_last_row_fails(tmp_path, script, bench, case):
+    text = (CASES / case).read_text().rstrip("\n")
+    (tmp_path / f"{bench}.dat").write_text(text[: text.rfind(" ")] + "\n")
+    code, figures, stderr = run(script, bench, None, tmp_path)
+    assert code != 0 and not figures
+    assert one_line_error(stderr, bench)
 
 
 def test_missing_vdd_fails(tmp_path):

@@ -1,0 +1,69 @@
+HAUST controller alone, first CLK after PD swept across the PGOOD rise
+.include build/haust_ctrl.spice
+.include build/host_cells.spice
+.include cells/haust_ctlbuf.spice
+.include benches/stim/ctrlwake.inc
+
+* SUPPLIES
+* VDDP is held up here: the bench times the controller, and its buffers only load it.
+vdd VDD 0 {vdd}
+vddc VDDC 0 {vdd}
+vddp VDDP 0 {vdd}
+vspd SPD_host 0 {vdd}
+rspd SPD_host SPD 100
+
+* CONTROLLER
+xctrl CLK PD A0 A1 A2 A3 WE SPD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE_EV PGOOD WLEN_CTRL AL0_CTRL AL1_CTRL AL2_CTRL AL3_CTRL WEL_CTRL FAST_CTRL DL0_CTRL DL1_CTRL DL2_CTRL DL3_CTRL DL4_CTRL DL5_CTRL DL6_CTRL DL7_CTRL DL8_CTRL DL9_CTRL DL10_CTRL DL11_CTRL DL12_CTRL DL13_CTRL DL14_CTRL DL15_CTRL READY VDDC 0 haust_ctrl
+xctlbuf WLEN_CTRL AL0_CTRL AL1_CTRL AL2_CTRL AL3_CTRL WEL_CTRL FAST_CTRL DL0_CTRL DL1_CTRL DL2_CTRL DL3_CTRL DL4_CTRL DL5_CTRL DL6_CTRL DL7_CTRL DL8_CTRL DL9_CTRL DL10_CTRL DL11_CTRL DL12_CTRL DL13_CTRL DL14_CTRL DL15_CTRL WLEN AL0 AL1 AL2 AL3 WEL FAST DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDDP 0 haust_ctlbuf
+
+* MACRO LOADS
+* Wire estimates of the macro, and the gates on each line at about 1.5 fF per um of width.
+cwlen WLEN 0 135f  $ 25 fF of wire and 73 um of gate
+cwel WEL 0 36f  $ 15 fF of wire and 14 um of gate
+cfast FAST 0 9f
+cal0 AL0 0 9f
+cal1 AL1 0 9f
+cal2 AL2 0 9f
+cal3 AL3 0 9f
+cdl0 DL0 0 9f
+cdl1 DL1 0 9f
+cdl2 DL2 0 9f
+cdl3 DL3 0 9f
+cdl4 DL4 0 9f
+cdl5 DL5 0 9f
+cdl6 DL6 0 9f
+cdl7 DL7 0 9f
+cdl8 DL8 0 9f
+cdl9 DL9 0 9f
+cdl10 DL10 0 9f
+cdl11 DL11 0 9f
+cdl12 DL12 0 9f
+cdl13 DL13 0 9f
+cdl14 DL14 0 9f
+cdl15 DL15 0 9f
+cready READY 0 5f
+xready READY 0 0 VDD VDD READYB sky130_fd_sc_hd__inv_1  $ the done stage's input
+
+* PGOOD
+xpgood PGOOD_host 0 0 VDD VDD PGOOD sky130_fd_sc_hd__buf_2
+cpgood PGOOD 0 100f  $ wire and the output latches' 59 um of gate
+
+* MACRO MODEL
+* Not the macro: a chain of kit delay cells stands in for the access, so that the done event rises
+* some nanoseconds after WLEN and falls the same time after WLEN falls. The controller is under test.
+xmodel0 WLEN 0 0 VDD VDD MODEL0 sky130_fd_sc_hd__dlygate4sd3_1
+xmodel1 MODEL0 0 0 VDD VDD MODEL1 sky130_fd_sc_hd__dlygate4sd3_1
+xmodel2 MODEL1 0 0 VDD VDD DONE_EV sky130_fd_sc_hd__buf_2
+cdone_ev DONE_EV 0 8f
+
+.save v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.armed) v(xctrl.woken) v(xctrl.hold)
+.tran 0.02n {t_stop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ctrlwake.dat v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.armed) v(xctrl.woken) v(xctrl.hold)
+.endc
+.end
