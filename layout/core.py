@@ -245,17 +245,18 @@ def sense_amplifier():
         poly_pad(cell, x, 11.06)
     hwire(cell, "met1", 0, PITCH, 11.06, 0.32)
 
+    # TAIL between the two crossing tracks, so that it couples alike to both latch nodes
     low, mid, high = yx + 0.3, yx + 0.75, yx + 1.2
     for x in regions[:2]:
         mcon(cell, x, low)
     for x in regions[3:]:
-        mcon(cell, x, mid)
+        mcon(cell, x, high)
     hwire(cell, "met1", regions[0] - 0.16, spine["SBLB"] + 0.16, low)
     via(cell, spine["SBLB"], low)
-    hwire(cell, "met1", spine["SBL"] - 0.16, regions[4] + 0.16, mid)
-    via(cell, spine["SBL"], mid)
-    mcon(cell, regions[2], high)
-    via(cell, regions[2], high)
+    hwire(cell, "met1", spine["SBL"] - 0.16, regions[4] + 0.16, high)
+    via(cell, spine["SBL"], high)
+    mcon(cell, regions[2], mid)
+    via(cell, regions[2], mid)
 
     track = yy + 0.75
     for x in regions[:2] + regions[3:]:
@@ -292,9 +293,14 @@ def sense_amplifier():
     square(cell, "met2", tail[1], 14.575, 0.26, 0.32)
 
     # SPINES
+    # VDDP shields fill the gap between the bitline and output tracks, so each latch node sees
+    # the same met2 on its outer side and none of the next column's latch nodes.
+    for x in (spine["BL"], spine["BLB"]):
+        vwire(cell, "met2", x, 2.45, 7.95)
+        via(cell, x, 4.64)
     vwire(cell, "met2", spine["SBL"], 1.87 - 0.16, 13.51 + 0.16)
     vwire(cell, "met2", spine["SBLB"], 1.87 - 0.16, 13.51 + 0.16)
-    vwire(cell, "met2", spine["TAIL"], yx + 1.2 - 0.16, 14.575 + 0.16)
+    vwire(cell, "met2", spine["TAIL"], yx + 0.75 - 0.16, 14.575 + 0.16)
     return cell
 
 
