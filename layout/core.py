@@ -670,7 +670,14 @@ def draw(path):
 
     # LOGIC BLOCK
     elements = subcircuit("haust_saedrv")[1]
-    devices = transistors(flatten("haust_saedrv")) + transistors([e for e in replica if e[0] == "xpre"])
+    devices = transistors([e for e in replica if e[0] == "xpre"]) + transistors(flatten("haust_saedrv"))
+
+    # RBL and DETA devices first, next to the bus, then the SAE groups, then the rest, so that
+    # the nets of the sense-enable path have the shortest tracks
+    def rank(device):
+        nets = device[2:5]
+        return 0 if "RBL" in nets or "DETA" in nets[:1] else 1 if "_x" in device[0] else 2
+    devices.sort(key=rank)
     tiers, current, lengths = [], [], {"n": 0, "p": 0}
     for d in devices:
         step = 2 * COLUMN * max(1, -int(-(d[6] / 2 + 0.145) // (2 * COLUMN)))
@@ -709,7 +716,7 @@ def draw(path):
             stack(top, bus[net], y, 1, 3)
 
     # logic block over the sense amplifiers
-    base = strips[3] + tap_high + 0.8
+    base = SA_HEIGHT + 0.6
     tracks, logic_right, logic_top = logic_block(top, start, base, tiers, external, bus)
     for net, heights in tracks.items():
         if net in bus:
