@@ -135,7 +135,18 @@ def tap_strip(cell, x1, x2, y, implant):
     hwire(cell, "met1", x1, x2, y, 0.5)
 
 
+SA_DRAWN = {
+    "xiso_bl": (0.84, 0.15), "xiso_blb": (0.84, 0.15), "xn_bl": (3, 0.3), "xn_blb": (3, 0.3),
+    "xp_bl": (2, 0.15), "xp_blb": (2, 0.15), "xtail": (1.5, 0.15), "xout_n": (0.84, 0.15),
+    "xout_p": (0.84, 0.15), "xoutb_n": (0.84, 0.15), "xoutb_p": (0.84, 0.15),
+}
+
+
 def sense_amplifier():
+    drawn = {name: (parameters["w"], parameters["l"]) for name, _, _, parameters in subcircuit("haust_sa")[1]
+             if not name.startswith("xd")}
+    if drawn != SA_DRAWN:
+        sys.exit(f"core.py: haust_sa is drawn for {SA_DRAWN}, but its netlist now has {drawn}")
     cell = layout.create_cell("core_sa")
     spine = SA_SPINES
 
@@ -316,6 +327,29 @@ def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
         layout.clear_layer(index)
         cell.shapes(index).insert(closed)
 
+
+
+def end_cap(cell, x, side):
+    """The outer dummy and its two regions of each pair row of the neighbouring column, for the
+    column at the end of the row, so that the first and last SA see the same surroundings as
+    every other. side is -1 left of the column at x and +1 right of the column ending at x.
+    The caps are dummies with drain, gate and source on one rail."""
+    for rows, width, length, rail, band, gate in (((3.32, 4.96), 1.0, 0.15, "VDDP", 4.64, 0.84),
+                                                 ((9.285, 11.335), 1.5, 0.3, "VSS", 11.06, 0.615)):
+        centre = x - PITCH + (PITCH - gate) if side < 0 else x + gate
+        regions = (centre - length / 2 - 0.145, centre + length / 2 + 0.145)
+        for y in rows:
+            rect(cell, "diff", regions[0] - 0.145, y, regions[1] + 0.145, y + width)
+            for region in regions:
+                sd_contacts(cell, region, y, width)
+        rect(cell, "poly", centre - length / 2, rows[0] - 0.13, centre + length / 2, rows[1] + width + 0.13)
+        poly_pad(cell, centre, band, metal=False)
+        for region in regions:
+            vwire(cell, "li", region, rows[0] + width / 2, rows[1] + width / 2, 0.17)
+        rect(cell, "li", regions[0] - 0.085, band - 0.085, regions[1] + 0.085, band + 0.085)
+        mcon(cell, regions[0], band)
+        implant = "psdm" if rail == "VDDP" else "nsdm"
+        rect(cell, implant, min(regions[0] - 0.3, x), rows[0] - 0.3, max(regions[1] + 0.3, x), rows[1] + width + 0.3)
 
 # REPLICA CELLS
 # Each cell has the six devices of haust_bitcell at its sizes: an nfet strip RBL, PG, Q, PD,
@@ -698,7 +732,7 @@ def draw(path):
     front = ["RWL", "RBL", "WLEN", "WE", "STOP", "DETA", "SAE"]
     back = ["VSS", "VDDP", "SAET", "ISO"]
     columns = [n for n in front if n in external] + sorted(external - set(front) - set(back)) + back
-    bus = {net: right + 1.6 + 0.8 * k for k, net in enumerate(columns)}
+    bus = {net: max(right, plate_right) + 1.6 + 0.8 * k for k, net in enumerate(columns)}
     start = bus[columns[-1]] + 1.4
 
     # SENSE AMPLIFIERS
@@ -709,7 +743,11 @@ def draw(path):
         label(top, "met2", f"BL{column}", x + SA_SPINES["BL"], 0.1)
         label(top, "met2", f"BLB{column}", x + SA_SPINES["BLB"], 0.1)
     end = start + 16 * PITCH
-    rect(top, "nwell", start - 0.4, 0.12, end + 0.4, 7.805)
+    rect(top, "nwell", start - 1.6, 0.12, end + 1.6, 7.805)
+    end_cap(top, start, -1)
+    end_cap(top, end, 1)
+    for y in (4.64, 11.06):
+        hwire(top, "met1", end, end + 1.4, y, 0.32)
     for net, heights in SA_RAILS.items():
         for y in heights:
             hwire(top, "met1", bus[net] - 0.2, start, y, 0.26)
