@@ -90,13 +90,11 @@ def sd_contacts(cell, x, y0, width):
     if top - bottom < 0.36:
         bottom, top = (bottom + top) / 2 - 0.18, (bottom + top) / 2 + 0.18
     rect(cell, "li", x - 0.085, bottom, x + 0.085, top)
-    return bottom, top
 
 
-def row(cell, x0, y0, width, lengths, contacted=None):
+def row(cell, x0, y0, width, lengths):
     """Diffusion strip from x0 with gates of the given lengths. Returns the centres of the
     sources and drains and of the gates."""
-    contacted = contacted or [True] * (len(lengths) + 1)
     x, regions, gates = x0, [], []
     for k, length in enumerate([None] + list(lengths)):
         if length is not None:
@@ -106,9 +104,8 @@ def row(cell, x0, y0, width, lengths, contacted=None):
         regions.append(x + (0.125 if k == 0 else 0.145))
         x += 0.27 if k in (0, len(lengths)) else 0.29
     rect(cell, "diff", x0, y0, x, y0 + width)
-    for centre, flag in zip(regions, contacted):
-        if flag:
-            sd_contacts(cell, centre, y0, width)
+    for centre in regions:
+        sd_contacts(cell, centre, y0, width)
     return regions, gates
 
 
@@ -120,11 +117,12 @@ def row(cell, x0, y0, width, lengths, contacted=None):
 # on both sides; neighbouring columns repeat the same dummies.
 
 SA_HEIGHT = 16.005
+# BL and BLB enter 2.1 um apart in each column, at 0.45 and 2.55 um.
 SA_SPINES = {"BL": 0.45, "OUTB": 0.45, "SBL": 1.06, "TAIL": 1.5, "SBLB": 1.94, "BLB": 2.55, "OUT": 2.55}
 SA_RAILS = {"VDDP": [0.505, 4.64], "VSS": [7.885, 11.06, 14.165, 15.605], "ISO": [1.09], "SAET": [15.05]}
 
 
-def tap_strip(cell, x1, x2, y, implant):
+def tap_strip(cell, x1, x2, y):
     rect(cell, "tap", x1, y - 0.205, x2, y + 0.205)
     rect(cell, "li", x1, y - 0.165, x2, y + 0.165)
     x = x1 + 0.17
@@ -156,8 +154,8 @@ def sense_amplifier():
     rect(cell, "psdm", 0, 0.9, PITCH, 7.885)
     rect(cell, "nsdm", 0, 7.885, PITCH, 15.275)
     rect(cell, "psdm", 0, 15.275, PITCH, SA_HEIGHT)
-    tap_strip(cell, 0, PITCH, 0.505, "nsdm")
-    tap_strip(cell, 0, PITCH, 15.605, "psdm")
+    tap_strip(cell, 0, PITCH, 0.505)
+    tap_strip(cell, 0, PITCH, 15.605)
 
     # ISOLATION
     y = 1.45
@@ -218,7 +216,7 @@ def sense_amplifier():
 
     # row 2 gates run on into the output inverters and the upper input row: B and the OUTB
     # inverter on SBL, A and the OUT inverter on SBLB
-    for x, net, pad in ((gates[1], "SBL", spine["SBL"]), (gates[2], "SBLB", spine["SBLB"])):
+    for x, pad in ((gates[1], spine["SBL"]), (gates[2], spine["SBLB"])):
         rect(cell, "poly", x - 0.075, y2 + 1.0, x + 0.075, 9.285)
         rect(cell, "poly", min(x, pad) - 0.075, 6.465 - 0.165, max(x, pad) + 0.075, 6.465 + 0.165)
         poly_pad(cell, pad, 6.465)
@@ -245,8 +243,8 @@ def sense_amplifier():
     vwire(cell, "met2", spine["OUT"], track - 0.16, SA_HEIGHT)
 
     # INPUT PAIR
-    # Upper row X: dummy, B (gate SBL), A (gate SBLB), dummy, gates fed from the inverters below.
-    # Row Y mirrors it, with its gates contacted above.
+    # Row X, next to the inverters: dummy, B (gate SBL), A (gate SBLB), dummy, with the gates
+    # fed from the inverters below. Row Y above mirrors it and has its gates contacted above.
     lengths = [0.3] * 4
     yx, yy = 9.285, 11.335
     regions, gates = row(cell, 0.195, yx, 1.5, lengths)
@@ -330,13 +328,12 @@ def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
 
 
 def end_cap(cell, x, side):
-    """The outer dummy and its two regions of each pair row of the neighbouring column, for the
-    column at the end of the row, so that the first and last SA see the same surroundings as
-    every other. side is -1 left of the column at x and +1 right of the column ending at x.
-    The caps are dummies with drain, gate and source on one rail."""
+    """The facing end of each pair row of a neighbouring column, left of x (side -1) or right of
+    it (side 1), so that the first and last SA have the surroundings of every other. Drain,
+    gate and source of each cap are on one rail."""
     for rows, width, length, rail, band, gate in (((3.32, 4.96), 1.0, 0.15, "VDDP", 4.64, 0.84),
                                                  ((9.285, 11.335), 1.5, 0.3, "VSS", 11.06, 0.615)):
-        centre = x - PITCH + (PITCH - gate) if side < 0 else x + gate
+        centre = x - gate if side < 0 else x + gate
         regions = (centre - length / 2 - 0.145, centre + length / 2 + 0.145)
         for y in rows:
             rect(cell, "diff", regions[0] - 0.145, y, regions[1] + 0.145, y + width)
@@ -350,6 +347,7 @@ def end_cap(cell, x, side):
         mcon(cell, regions[0], band)
         implant = "psdm" if rail == "VDDP" else "nsdm"
         rect(cell, implant, min(regions[0] - 0.3, x), rows[0] - 0.3, max(regions[1] + 0.3, x), rows[1] + width + 0.3)
+
 
 # REPLICA CELLS
 # Each cell has the six devices of haust_bitcell at its sizes: an nfet strip RBL, PG, Q, PD,
@@ -451,8 +449,8 @@ def replica_strip(cell, x0, y0, count, sizes):
     rect(strip, "nsdm", -0.3, -0.49, length + 0.3, nwell - 0.05)
     rect(strip, "psdm", -0.3, nwell - 0.05, length + 0.3, tap - 0.33)
     rect(strip, "nsdm", -0.3, tap - 0.33, length + 0.3, tap + 0.385)
-    tap_strip(strip, 0, length, -0.85, "psdm")
-    tap_strip(strip, 0, length, tap, "nsdm")
+    tap_strip(strip, 0, length, -0.85)
+    tap_strip(strip, 0, length, tap)
     hwire(strip, "met2", 0, length, 0.21)
     hwire(strip, "met1", 0, length, bottom + w_pu / 2)
     hwire(strip, "met1", 0.3, length - 0.3, -0.3)
@@ -531,7 +529,7 @@ def transistors(elements):
 
 def device(cell, kind, x, edge, drain, gate, source, width, length, fingers):
     """One transistor with its fingers from column x; edge is the diffusion's channel side.
-    Returns the terminals as (x, net, is_gate) and the next free column."""
+    Returns the terminals as (x, net, y of the contact, is a gate) and the next free column."""
     step = 2 * COLUMN * max(1, -int(-(length / 2 + 0.145) // (2 * COLUMN)))
     finger = snap(width / fingers)
     outward = -1 if kind == "n" else 1
@@ -546,11 +544,11 @@ def device(cell, kind, x, edge, drain, gate, source, width, length, fingers):
             pad = edge - outward * (0.275 if kind == "n" else 0.32)
             rect(cell, "poly", centre - length / 2, min(edge, pad), centre + length / 2, max(edge, pad))
             poly_pad(cell, centre, pad)
-            terminals.append((centre, gate, pad))
+            terminals.append((centre, gate, pad, True))
         else:
             net = source if k % 4 == 0 else drain
             sd_contacts(cell, centre, min(edge, inner), finger)
-            terminals.append((centre, net, edge + outward * 0.25))
+            terminals.append((centre, net, edge + outward * 0.25, False))
     return terminals, last + 2 * COLUMN
 
 
@@ -583,11 +581,11 @@ def logic_block(cell, x0, y0, tiers, external, reach):
             x = start
             for name, kind, drain, gate, source, width, length, fingers in group:
                 terminals, x = device(cell, kind, x, edge, drain, gate, source, width, length, fingers)
-                for xt, net, yt in terminals:
-                    if net == rail and yt != edge - (0.275 if kind == "n" else -0.32):
-                        vwire(cell, "li", xt, min(yt, tap), max(yt, tap), 0.17)
-                    elif net == rail:
+                for xt, net, yt, is_gate in terminals:
+                    if net == rail and is_gate:
                         sys.exit(f"core.py: {name} has its gate on {rail}")
+                    elif net == rail:
+                        vwire(cell, "li", xt, min(yt, tap), max(yt, tap), 0.17)
                     else:
                         stubs.append((xt, net, yt))
             end = max(end, x)
@@ -599,8 +597,8 @@ def logic_block(cell, x0, y0, tiers, external, reach):
         rect(cell, "nwell", x0 - 0.8, bottom_p - 0.7, end + 0.5, tap_p + 0.39)
         rect(cell, "psdm", x0 - 0.6, bottom_p - 0.4, end + 0.3, tap_p - 0.33)
         rect(cell, "nsdm", x0 - 0.6, tap_p - 0.33, end + 0.3, tap_p + 0.5)
-        tap_strip(cell, x0 - 0.6, end + 0.3, tap_n, "psdm")
-        tap_strip(cell, x0 - 0.6, end + 0.3, tap_p, "nsdm")
+        tap_strip(cell, x0 - 0.6, end + 0.3, tap_n)
+        tap_strip(cell, x0 - 0.6, end + 0.3, tap_p)
         for net, at in (("VSS", tap_n), ("VDDP", tap_p)):
             hwire(cell, "met1", reach[net] - 0.2, x0 - 0.6, at, 0.5)
             tracks.setdefault(net, []).append(at)
@@ -703,7 +701,6 @@ def draw(path):
     stack(top, 1.5, strips[0] - 0.3, 1, 4)
 
     # LOGIC BLOCK
-    elements = subcircuit("haust_saedrv")[1]
     devices = transistors([e for e in replica if e[0] == "xpre"]) + transistors(flatten("haust_saedrv"))
 
     # RBL and DETA devices first, next to the bus, then the SAE groups, then the rest, so that
@@ -731,6 +728,7 @@ def draw(path):
     external |= {"RBL", "RWL", "WLEN", "WE", "STOP", "DETA", "SAE", "SAET", "ISO", "VSS", "VDDP"} & set(seen)
     front = ["RWL", "RBL", "WLEN", "WE", "STOP", "DETA", "SAE"]
     back = ["VSS", "VDDP", "SAET", "ISO"]
+    # The SA nets take the columns next to the SA row, so their rails cross no other net's vias.
     columns = [n for n in front if n in external] + sorted(external - set(front) - set(back)) + back
     bus = {net: max(right, plate_right) + 1.6 + 0.8 * k for k, net in enumerate(columns)}
     start = bus[columns[-1]] + 1.4
@@ -755,7 +753,7 @@ def draw(path):
 
     # logic block over the sense amplifiers
     base = SA_HEIGHT + 0.6
-    tracks, logic_right, logic_top = logic_block(top, start, base, tiers, external, bus)
+    tracks, _, logic_top = logic_block(top, start, base, tiers, external, bus)
     for net, heights in tracks.items():
         if net in bus:
             for y in heights:
@@ -777,9 +775,8 @@ def draw(path):
     via3(top, bus["RWL"], plate_top + 0.8)
 
     # bus columns
-    reach = {}
     for net, x in bus.items():
-        ys = [y for y in tracks.get(net, [])]
+        ys = list(tracks.get(net, []))
         ys += SA_RAILS.get(net, [])
         ys += {"RBL": [strips[0] + 0.21, caps["RBL"][1] + caps["RBL"][3] / 2], "RWL": [strips[1] - 0.3, plate_top + 0.8],
                "VSS": [strips[0] + tap_low]}.get(net, [])
