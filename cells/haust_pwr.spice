@@ -2,7 +2,7 @@
 
 * PD BUFFER
 xpdb_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight gates; l=0.18 because this pfet is off in PD, and at l=0.15 the kit's pfet leaks 44 nA/um at ff, 85 C
-xpdb_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives eight gates
+xpdb_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its fall starts the clamps and turns the header off
 xpdd_p PDD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ discharge gate only
 xpdd_n PDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge gate only
 
@@ -80,8 +80,8 @@ xpg_n1 PGOOD HG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * CLAMP = NAND(PDB, HGB)
 xhgb_p HGB HG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off in PD, so l=0.18
 xhgb_n HGB HG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 18 clamp gates and 60 um of wire; CLAMP rises 0.2 ns after PD at ss (scratch wake run, schematic)
-xclamp_p1 CLAMP HGB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches xclamp_p0
+xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 18 clamps, 18 GO gates and 60 um of wire; every WL below 0.1 V 0.48 ns after PD at ss (wldrv bench, schematic)
+xclamp_p1 CLAMP HGB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xclamp_p0
 xclamp_n0 CLAMP PDB clamp_s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=3.29  $ release only
 xclamp_n1 clamp_s HGB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=3.29 ps=3.58  $ release only
 

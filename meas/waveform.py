@@ -53,12 +53,19 @@ def env_float(name):
     return number
 
 
-def load(path, names=(), min_rows=2):
-    """Read a file written by `wrdata` with wr_singlescale and wr_vecnames set."""
+def load(path, names=(), min_rows=2, until=None):
+    """Read a file written by `wrdata` with wr_singlescale and wr_vecnames set.
+
+    until, if given, is the scale value that the record must reach (the end of the analysis), so
+    that a run that stopped early is refused.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    text = path.read_text(errors="replace")
+    if text.strip() and not text.endswith("\n"):
+        raise MeasError(f"{path}: the last line is cut short")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasError(f"{path}: empty")
 
@@ -85,8 +92,17 @@ def load(path, names=(), min_rows=2):
     data = np.array(rows).T
     scale = data[0]
     steps = np.diff(scale)
-    if not (np.all(steps >= 0) or np.all(steps <= 0)):
-        raise MeasError(f"{path}: the scale column {header[0]!r} is not monotonic")
+    # A sweep may run downwards, time may not. A repeated point is refused either way, because a
+    # crossing between two equal stamps has no time.
+    if header[0] == "time":
+        bad = np.nonzero(steps <= 0)[0]
+        if bad.size:
+            row = bad[0] + 3
+            raise MeasError(f"{path}:{row}: time {scale[bad[0] + 1]:.6g} s does not increase")
+    elif not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasError(f"{path}: the scale column {header[0]!r} is not strictly monotonic")
+    if until is not None and scale[-1] < until * (1 - 1e-6):
+        raise MeasError(f"{path}: the record stops at {scale[-1]:.6g}, before {until:.6g}")
 
     waves = Waveforms(path, header, list(data))
     for name in names:

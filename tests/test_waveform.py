@@ -49,3 +49,27 @@ def test_emit_refuses_non_finite(capsys):
     assert capsys.readouterr().out == "t_access_ns = 1.25\n"
     with pytest.raises(waveform.MeasError):
         waveform.emit("t_access_ns", float("nan"))
+
+
+def test_steps_record_reads_to_its_end():
+    waves = waveform.load(CASES / "waveform_steps.dat", ["v(a)"], until=4e-9)
+    assert waveform.crossings(waves.time, waves["v(a)"], 0.9, "rise") == pytest.approx([1.5e-9])
+
+
+def test_record_that_stops_early_raises():
+    with pytest.raises(waveform.MeasError, match="stops at"):
+        waveform.load(CASES / "waveform_steps.dat", until=5e-9)
+
+
+@pytest.mark.parametrize("name, message", [("waveform_repeated.dat", "does not increase"),
+                                           ("waveform_cut.dat", "cut short"),
+                                           ("waveform_garbled_field.dat", "not a number")])
+def test_damaged_records_raise(name, message):
+    with pytest.raises(waveform.MeasError, match=message):
+        waveform.load(CASES / name)
+
+
+def test_a_sweep_may_run_down_but_not_repeat():
+    assert waveform.load(CASES / "waveform_sweep_down.dat").time[-1] == 0.0
+    with pytest.raises(waveform.MeasError, match="strictly monotonic"):
+        waveform.load(CASES / "waveform_sweep_repeat.dat")

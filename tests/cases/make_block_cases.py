@@ -1,0 +1,98 @@
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+VDD = 1.8
+
+
+def ramps(*points):
+    """A piecewise-linear signal from (time, value) points, flat outside them."""
+    return list(points)
+
+
+def write(name, signals, end, cut=None):
+    """Every signal sampled at the union of all breakpoints, so that each crossing is exact."""
+    # Breakpoints are rounded to 1 fs, so that sums such as 0.55 + 0.2 - 0.05 ns give no near-twin stamps.
+    times = sorted({0.0, end} | {round(time, 15) for points in signals.values() for time, _ in points})
+    columns = []
+    for points in signals.values():
+        x = [time for time, _ in points]
+        y = [value for _, value in points]
+        columns.append(np.interp(times, x, y))
+    lines = [" ".join(f"{name:<16}" for name in ["time", *signals])]
+    for index, time in enumerate(times):
+        lines.append(" ".join(f"{value: .8e}" for value in [time] + [column[index] for column in columns]))
+    text = "\n".join(lines) + "\n"
+    if cut is not None:
+        text = cut(text)
+    (HERE / name).write_text(text)
+
+
+# WLDRV
+# WLEN rises through 50% at 0.55 ns and STOP at 1.55 ns. WL0 crosses 50% 200 ps after WLEN, rises
+# 10-90% in 80 ps and falls 100 ps after STOP. RWL: 220 ps, 0.08 ns, 120 ps. RWLF: 250 ps, 0.16 ns,
+# 100 ps. So the worst replica figures come from different wordlines: 250 ps, 0.16 ns and 120 ps.
+# The STOP meter carries a triangle of 100 fC, which is 55.56 fF at 1.8 V, or (55.56 - 10) / 18 =
+# 2.531 fF a row. PD rises through 50% at 4.05 ns and WL5 passes 0.1 V last, at 4.47 ns: 0.42 ns.
+
+NS = 1e-9
+WLDRV_END = 16 * NS
+
+
+def wordline(rise, rise_time, fall, on_again=3.2 * NS, off=4.2 * NS, off_time=0.1 * NS):
+    return ramps((0, 0), (rise, 0), (rise + rise_time, VDD), (fall, VDD), (fall + 0.1 * NS, 0),
+                 (on_again, 0), (on_again + 0.1 * NS, VDD), (off, VDD), (off + off_time, 0))
+
+
+def wldrv_signals():
+    ramp_start = 0.55 * NS + 0.2 * NS - 0.05 * NS
+    signals = {
+        "v(wlen)": ramps((0, 0), (0.5 * NS, 0), (0.6 * NS, VDD), (2.2 * NS, VDD), (2.3 * NS, 0),
+                         (3.0 * NS, 0), (3.1 * NS, VDD)),
+        "v(stop)": ramps((0, 0), (1.5 * NS, 0), (1.6 * NS, VDD), (2.2 * NS, VDD), (2.3 * NS, 0)),
+        "v(pd)": ramps((0, 0), (4.0 * NS, 0), (4.1 * NS, VDD)),
+        "i(vstop_meter)": ramps((0, 0), (1.5 * NS, 0), (1.55 * NS, 2e-3), (1.6 * NS, 0)),
+    }
+    for row in range(16):
+        if row == 0:
+            signals["v(wl0)"] = wordline(ramp_start, 0.1 * NS, 1.6 * NS)
+        else:
+            signals[f"v(wl{row})"] = ramps((0, 0), (3.2 * NS, 0), (3.3 * NS, VDD), (4.2 * NS, VDD), (4.3 * NS, 0))
+    signals["v(wl5)"] = ramps((0, 0), (3.2 * NS, 0), (3.3 * NS, VDD), (4.3 * NS, VDD), (4.48 * NS, 0))
+    signals["v(rwl)"] = wordline(ramp_start + 0.02 * NS, 0.1 * NS, 1.62 * NS)
+    signals["v(rwlf)"] = wordline(0.7 * NS, 0.2 * NS, 1.6 * NS)
+    return signals
+
+
+def wldrv_cases():
+    write("wldrv_known.dat", wldrv_signals(), WLDRV_END)
+
+    signals = wldrv_signals()
+    signals["v(rwl)"], signals["v(rwlf)"] = signals["v(rwlf)"], signals["v(rwl)"]
+    write("wldrv_replicas_swapped.dat", signals, WLDRV_END)
+
+    signals = wldrv_signals()
+    signals["v(wl7)"] = ramps((0, 0), (3.2 * NS, 0), (3.3 * NS, VDD))
+    write("wldrv_stuck.dat", signals, WLDRV_END)
+
+    signals = wldrv_signals()
+    signals["v(wl3)"] = ramps((0, 0), (0.7 * NS, 0), (0.8 * NS, 0.5), (2.0 * NS, 0.5), (2.1 * NS, 0),
+                              (3.2 * NS, 0), (3.3 * NS, VDD), (4.2 * NS, VDD), (4.3 * NS, 0))
+    write("wldrv_two_rows.dat", signals, WLDRV_END)
+
+    signals = wldrv_signals()
+    signals["v(wl9)"] = ramps((0, 0))
+    write("wldrv_row_off.dat", signals, WLDRV_END)
+
+    signals = wldrv_signals()
+    signals["v(wl0)"] = [(time, VDD - value) for time, value in signals["v(wl0)"]]
+    write("wldrv_inverted.dat", signals, WLDRV_END)
+
+    write("wldrv_short.dat", wldrv_signals(), 10 * NS)
+    write("wldrv_garbled.dat", wldrv_signals(), WLDRV_END,
+          cut=lambda text: text.replace("e-09", "e-O9", 1))
+
+
+if __name__ == "__main__":
+    wldrv_cases()
