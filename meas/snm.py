@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 import waveform
@@ -49,4 +51,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except waveform.MeasError as error:
+        sys.exit(f"snm: {error}")

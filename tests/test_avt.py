@@ -1,10 +1,13 @@
+import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 import avt
 import waveform
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 def run(case, tmp_path, monkeypatch, capsys):
@@ -40,3 +43,14 @@ def test_areas_are_not_swapped():
 def test_bad_records_raise(case, tmp_path, monkeypatch, capsys):
     with pytest.raises(waveform.MeasError):
         run(case, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("case, message", [("avt_repeated.dat", "does not increase"),
+                                           ("avt_cut.dat", "cut short"),
+                                           ("avt_garbled.dat", "not a number")])
+def test_damaged_records_end_in_one_line(case, message, tmp_path):
+    shutil.copy(CASES / case, tmp_path / "avt.dat")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "meas" / "avt.py")], env=env, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.startswith("avt: ") and result.stderr.count("\n") == 1 and message in result.stderr

@@ -1,10 +1,13 @@
+import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 import offset
 import waveform
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 def run(case, tmp_path, monkeypatch, capsys):
@@ -38,3 +41,14 @@ def test_swapped_outputs_are_caught():
 def test_bad_records_raise(case, tmp_path, monkeypatch, capsys):
     with pytest.raises(waveform.MeasError):
         run(case, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("case, message", [("offset_repeated.dat", "strictly monotonic"),
+                                           ("offset_cut.dat", "cut short"),
+                                           ("offset_garbled.dat", "not a number")])
+def test_damaged_records_end_in_one_line(case, message, tmp_path):
+    shutil.copy(CASES / case, tmp_path / "offset.dat")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(ROOT / "meas" / "offset.py")], env=env, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.startswith("offset: ") and result.stderr.count("\n") == 1 and message in result.stderr

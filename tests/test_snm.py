@@ -64,11 +64,13 @@ def test_one_state_only_gives_no_margin(tmp_path):
     ("snm_truncated.dat", "fields"),
     ("snm_halfsweep.dat", "not across"),
     ("snm_garbled.dat", "not a number"),
+    ("snm_repeated.dat", "strictly monotonic"),
+    ("snm_cut.dat", "cut short"),
 ])
 def test_bad_files_fail(tmp_path, case, message):
     code, figures, stderr = run(case, tmp_path)
     assert code != 0 and "rsnm_mv" not in figures
-    assert message in stderr
+    assert stderr.startswith("snm: ") and stderr.count("\n") == 1 and message in stderr
 
 
 def test_sweep_short_of_vdd_fails(tmp_path):

@@ -45,6 +45,12 @@ write("avt_unbiased.dat", header, rows)
 header, rows = avt_rows(20, 6.0, 5.0)
 write("avt_truncated.dat", header, [rows[0], rows[1][:-3]])
 
+# a repeated time stamp, a last row cut inside a number, and one garbled field
+write("avt_repeated.dat", header, [rows[0], rows[1], rows[1]])
+text = (HERE / "avt_known.dat").read_text()
+(HERE / "avt_cut.dat").write_text(text[:-20])
+(HERE / "avt_garbled.dat").write_text(text.replace("e-01", "e-O1", 1))
+
 
 # OFFSET
 # The deck's search (ends of -39.9 and +40.1 mV, then eight halvings) against an SA whose offset is
@@ -99,3 +105,10 @@ offset_case("offset_coarse.dat", search(7.3)[:6])
 lines = (HERE / "offset_positive.dat").read_text().splitlines()
 lines[4] = lines[4].replace("e+00", "e+0x", 1)
 (HERE / "offset_garbled.dat").write_text("\n".join(lines) + "\n")
+
+# trial 3 written twice, and the record cut inside its last row
+trials = search(7.3)
+write("offset_repeated.dat", OFFSET_HEADER, [[index] + trial for index, trial in enumerate(trials)][:4]
+      + [[3] + trials[3]] + [[index] + trial for index, trial in enumerate(trials)][4:])
+text = (HERE / "offset_positive.dat").read_text()
+(HERE / "offset_cut.dat").write_text(text[:-10])

@@ -46,6 +46,11 @@ def main():
     garbled = full[:100] + [full[100].replace("e-01", "e-0l", 1)] + full[101:]
     (HERE / "snm_garbled.dat").write_text("\n".join(garbled) + "\n")
 
+    # a sweep point written twice, and a record cut inside its last row
+    repeated = full[:150] + [full[149]] + full[150:]
+    (HERE / "snm_repeated.dat").write_text("\n".join(repeated) + "\n")
+    (HERE / "snm_cut.dat").write_text(text(skewed)[:-12])
+
 
 if __name__ == "__main__":
     main()
