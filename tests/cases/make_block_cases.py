@@ -94,5 +94,49 @@ def wldrv_cases():
           cut=lambda text: text.replace("e-09", "e-O9", 1))
 
 
+# OUTLATCH
+# SAO0 rises through 50% at 0.55 ns: Q0 follows 350 ps later and AGREE0 500 ps later. SAOB0 rises
+# through 50% at 2.55 ns: Q0 falls 380 ps later and AGREE0 rises 450 ps later. The worst figures,
+# 380 and 500 ps, come from different reads. Q0 holds 1.8 V through PGOOD low.
+
+OUTLATCH_END = 11 * NS
+
+
+def pulse(start, width=1.0 * NS):
+    return [(start, 0), (start + 0.1 * NS, VDD), (start + width, VDD), (start + width + 0.1 * NS, 0)]
+
+
+def outlatch_signals(q_floor=VDD):
+    return {
+        "v(sao0)": ramps((0, 0), *pulse(0.5 * NS), *pulse(4.5 * NS)),
+        "v(saob0)": ramps((0, 0), *pulse(2.5 * NS), *pulse(7.5 * NS)),
+        "v(pgood)": ramps((0, VDD), (6.5 * NS, VDD), (6.6 * NS, 0), (9.5 * NS, 0), (9.6 * NS, VDD)),
+        "v(q0)": ramps((0, 0), (0.85 * NS, 0), (0.95 * NS, VDD), (2.88 * NS, VDD), (2.98 * NS, 0),
+                       (4.85 * NS, 0), (4.95 * NS, VDD), (7.6 * NS, VDD), (7.7 * NS, q_floor), (8.6 * NS, q_floor),
+                       (8.7 * NS, VDD)),
+        "v(agree0)": ramps((0, 0), (1.0 * NS, 0), (1.1 * NS, VDD), (1.6 * NS, VDD), (1.7 * NS, 0),
+                           (2.95 * NS, 0), (3.05 * NS, VDD), (3.6 * NS, VDD), (3.7 * NS, 0)),
+    }
+
+
+def outlatch_cases():
+    write("outlatch_known.dat", outlatch_signals(), OUTLATCH_END)
+    write("outlatch_droop.dat", outlatch_signals(q_floor=1.0), OUTLATCH_END)
+
+    signals = outlatch_signals()
+    signals["v(sao0)"], signals["v(saob0)"] = signals["v(saob0)"], signals["v(sao0)"]
+    write("outlatch_swapped.dat", signals, OUTLATCH_END)
+
+    signals = outlatch_signals()
+    signals["v(agree0)"] = ramps((0, 0), (0.6 * NS, 0), (0.7 * NS, VDD), (1.6 * NS, VDD), (1.7 * NS, 0),
+                                 (2.95 * NS, 0), (3.05 * NS, VDD), (3.6 * NS, VDD), (3.7 * NS, 0))
+    write("outlatch_early_agree.dat", signals, OUTLATCH_END)
+
+    write("outlatch_short.dat", outlatch_signals(), 9 * NS)
+    write("outlatch_garbled.dat", outlatch_signals(), OUTLATCH_END,
+          cut=lambda text: text.replace("e-09", "e-0$", 2).replace("e-0$", "e-09", 1))
+
+
 if __name__ == "__main__":
     wldrv_cases()
+    outlatch_cases()
