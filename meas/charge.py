@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import sys
+
+import numpy as np
+
+import macro
+import stimulus
+import waveform
+
+# Ammeters of benches/charge.sp: the probe of each block's supply feed, and the name it is printed under.
+# The header's feed (pwr) carries every VDDP block, so its own share is what is left once they are taken out.
+BLOCKS = [
+    ("i(v.xmacro.vq_xctlbuf_vddp)", "ctlbuf", "VDDP"),
+    ("i(v.xmacro.vq_xdec_vddp)", "rowdec", "VDDP"),
+    ("i(v.xmacro.vq_xwl_vddp)", "wldrv", "VDDP"),
+    ("i(v.xmacro.vq_xpre_vddp)", "precharge", "VDDP"),
+    ("i(v.xmacro.vq_xwdrv_vddp)", "wdrv", "VDDP"),
+    ("i(v.xmacro.xcore.vq_xreplica_vddp)", "replica", "VDDP"),
+    ("i(v.xmacro.xcore.vq_xsaedrv_vddp)", "saedrv", "VDDP"),
+    ("i(v.xmacro.xcore.vq_xsa_vddp)", "sa", "VDDP"),
+    ("i(v.xmacro.vq_xarray_vdd)", "array", "VDD"),
+    ("i(v.xmacro.xcore.vq_xreplica_vdd)", "replica_cells", "VDD"),
+    ("i(v.xmacro.vq_xout_vdd)", "outlatch", "VDD"),
+    ("i(v.xmacro.vq_xdone_vdd)", "done", "VDD"),
+]
+HEADER = "i(v.xmacro.vq_xpwr_vdd)"
+CONTROLLER = "i(v.xmacro.vq_xctrl_vddc)"
+TOTAL = "i(vdd)"
+
+
+def charge(waves, probe, start, stop):
+    """Charge in C drawn through the probe over [start, stop]."""
+    return waveform.average(waves.time, waves[probe], start, stop) * (stop - start)
+
+
+def per_cycle(waves, schedule, probe):
+    """Mean charge of the window's writes and of its reads, each from its CLK 50% to the next."""
+    start, stop = schedule.measure["window"]
+    stop = min(stop + stimulus.EDGE, waves.time[-1])
+    sums = {"write": [], "read": []}
+    for cycle in schedule.cycles:
+        end = schedule.next_clk(cycle) + stimulus.EDGE / 2
+        if cycle.clk50 >= start and end <= stop:
+            sums[cycle.kind].append(charge(waves, probe, cycle.clk50, end))
+    if not sums["write"] or not sums["read"]:
+        raise waveform.MeasError(f"the window holds {len(sums['write'])} writes and {len(sums['read'])} reads")
+    return float(np.mean(sums["write"])), float(np.mean(sums["read"]))
+
+
+def main():
+    vdd = waveform.env_float("SIGNOFF_VDD")
+    schedule = stimulus.avgcur()
+    probes = [probe for probe, _, _ in BLOCKS] + [HEADER, CONTROLLER, TOTAL]
+    waves = macro.load("charge", schedule, probes)
+    wrong, hold, _, _ = macro.compare_reads(waves, schedule, vdd)
+    if wrong or hold:
+        raise waveform.MeasError(f"{wrong} bits read wrong and {hold} moved in writes, so the charge is not that of working accesses")
+
+    vddp = np.zeros(2)
+    for probe, name, domain in BLOCKS:
+        write, read = per_cycle(waves, schedule, probe)
+        if domain == "VDDP":
+            vddp += (write, read)
+        waveform.emit(f"q_{name}_write_pc", write * 1e12)
+        waveform.emit(f"q_{name}_read_pc", read * 1e12)
+    header = np.array(per_cycle(waves, schedule, HEADER))
+    for label, value in zip(("write", "read"), header - vddp):
+        waveform.emit(f"q_pwr_{label}_pc", value * 1e12)
+    for label, value in zip(("write", "read"), per_cycle(waves, schedule, TOTAL)):
+        waveform.emit(f"q_vdd_{label}_pc", -value * 1e12)
+    for label, value in zip(("write", "read"), per_cycle(waves, schedule, CONTROLLER)):
+        waveform.emit(f"q_controller_{label}_pc", value * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waveform.MeasError as error:
+        sys.exit(f"charge: {error}")
