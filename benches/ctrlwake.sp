@@ -56,14 +56,17 @@ xmodel1 MODEL0 0 0 VDD VDD MODEL1 sky130_fd_sc_hd__dlygate4sd3_1
 xmodel2 MODEL1 0 0 VDD VDD DONE_EV sky130_fd_sc_hd__buf_2
 cdone_ev DONE_EV 0 8f
 
-.save v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.armed) v(xctrl.woken) v(xctrl.hold)
+.save v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.woken) v(xctrl.low_seen)
 .tran 0.02n {t_stop}
 
 .control
 run
+* ngspice repeats time points at some breakpoints of this long record, so it is written on the
+* uniform 20 ps grid of the transient step instead.
+linearize v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.woken) v(xctrl.low_seen)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-wrdata ctrlwake.dat v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.armed) v(xctrl.woken) v(xctrl.hold)
+option numdgt=10
+wrdata ctrlwake.dat v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.woken) v(xctrl.low_seen)
 .endc
 .end

@@ -11,7 +11,7 @@ HAUST reads and writes with CLK high 1 ns, then 9 ns, in 10 ns cycles
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata duty.dat v(CLK) v(PD) v(DONE) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xmacro.WLEN) v(xmacro.DONE_EV) v(xmacro.READY) v(xmacro.WEL) v(xmacro.STOP)
 .endc
 .end

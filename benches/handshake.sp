@@ -51,7 +51,7 @@ cq15 Q15 0 10f
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata handshake.dat v(CLK) v(PD) v(DONE) v(WE) v(A0) v(POLARITY) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 .endc
 .end
