@@ -1,15 +1,13 @@
 .subckt haust_pwr PD VDDP PGOOD CLAMP VDD VSS
 
 * PD BUFFER
-xpdb_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight gates; l=0.18 because this pfet is off in PD, and at l=0.15 the kit's pfet leaks 44 nA/um at ff, 85 C
+xpdb_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight gates; off in PD, so l=0.18
 xpdb_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its fall starts the clamps and turns the header off
 xpdd_p PDD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ discharge gate only
 xpdd_n PDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge gate only
 
 * MAIN HEADER
-* Fifteen 20 um fingers, about 20 ohm at ss. A 1 pC access that peaks at 2.4 mA droops VDDP by 36 mV
-* (2.2%), and 1 pC in 0.3 ns by 95 mV (scratch droop run, ss -40 C, schematic). l=0.18 cuts the off
-* current to 0.14 nA/um at ff, 85 C.
+* Fifteen 20 um fingers carry the access current. l=0.18 cuts their off current in PD.
 xhead0 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ droop
 xhead1 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ droop
 xhead2 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ droop
@@ -29,18 +27,18 @@ xhead14 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.
 * RAMP DRIVER
 * The main header turns on only once the detector has seen VDDP near VDD, so its pull-down is kept weak to
 * limit the step that closes the last few percent.
-xhg_p0 HG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ header off within 0.3 ns of PD
+xhg_p0 HG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turns the header off at PD
 xhg_p1 HG GOOD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xhg_p0
-xhg_n0 HG PDB hg_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ header turn-on step 1.36 mA at ff, wake 6.66 ns at ss 85 C (scratch wake run, schematic)
-xhg_n1 hg_s GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ header turn-on step 1.36 mA at ff, wake 6.66 ns at ss 85 C (scratch wake run, schematic)
+xhg_n0 HG PDB hg_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ slow on purpose: the header step sets the peak VDD current, 2.04 mA at ff, and PGOOD waits for it, 9.40 ns after PD at ss 85 C (pwr bench, schematic)
+xhg_n1 hg_s GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ slow on purpose: the header step sets the peak VDD current, 2.04 mA at ff, and PGOOD waits for it, 9.40 ns after PD at ss 85 C (pwr bench, schematic)
 
 * RAMP HEADER
 * A pfet mirror copies four times the current of a long nfet into VDDP, so the ramp current follows the
-* nfet (0.82 mA at ss 85 C, 1.75 mA at ff) and not the pfet, which spreads three to one over the corners.
-xramp VDDP RG VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ inrush 1.75 mA at ff, wake 6.66 ns at ss 85 C (scratch wake run, schematic)
-xramp_ref RG RG VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ inrush 1.75 mA at ff, wake 6.66 ns at ss 85 C (scratch wake run, schematic)
-xramp_bias RG RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ l=1 keeps the ratio of ff to ss near two
-xramp_off RG RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror off within 0.3 ns
+* nfet and not the pfet, whose current spreads more over the corners.
+xramp VDDP RG VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ peak VDD current 0.82 mA at ss 85 C and 2.04 mA at ff with the header step (pwr bench, schematic)
+xramp_ref RG RG VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ peak VDD current 0.82 mA at ss 85 C and 2.04 mA at ff with the header step (pwr bench, schematic)
+xramp_bias RG RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ l=1 narrows the spread of the ramp current over the corners
+xramp_off RG RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns the mirror off
 
 * RAMP = NOR(PD, GOOD)
 xramp_p0 ramp_s PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ off in PD, so l=0.18
@@ -55,14 +53,14 @@ xdecap0 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.53 pF
 xdecap1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.53 pF
 
 * DISCHARGE
-xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDDP below 0.1 V 5.3 ns after PD at ss 85 C (scratch wake run, schematic)
+xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDDP below 0.1 V 8.48 ns after PD at ss 85 C, 5.15 ns at ff (pwr bench, schematic)
 
 * POWER-GOOD DETECTOR
 * Schmitt trigger on VDDP. The footer cuts the input stage in PD, when VDDP crosses mid-rail on its way down.
 xdet_p0 det_p VDDP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ on in PD, leakage no concern
 xdet_p1 DETB VDDP det_p VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ on in PD, leakage no concern
 xdet_n0 DETB VDDP det_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ minimum
-xdet_n1 det_n VDDP det_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=1.13 ps=1.13  $ trips at 95% of VDD in the ss wake, 92% at ff, 84% static; falls at 30 to 46% (scratch wake and detector runs, schematic)
+xdet_n1 det_n VDDP det_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=1.13 ps=1.13  $ sets the rising trip high, so VDDP is within 0.2% of VDD when PGOOD rises at ss and ff (pwr bench, schematic)
 xdet_foot det_f PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=1.13 ps=1.42  $ minimum
 xdet_nfb VDD DETB det_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the trip against xdet_n1, see there
 xdet_pfb VSS DETB det_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lowers the falling trip; off in PD, so l=0.18
@@ -72,9 +70,9 @@ xgood_n GOOD DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 
 * PGOOD = NOR(PD, HG)
 * Taken from the header gate, so PGOOD waits until the main header is on.
-xpg_p0 pg_s PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=0.58 pd=8.58 ps=8.29  $ 60 fF of controller, latch and wire; off in PD, so l=0.18
-xpg_p1 PGOOD HG pg_s VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=0.58 as=1.16 pd=8.29 ps=8.58  $ 60 fF of controller, latch and wire; off in PD, so l=0.18
-xpg_n0 PGOOD PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PGOOD falls 0.12 ns after PD at ss 85 C (scratch wake run, schematic)
+xpg_p0 pg_s PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=0.58 pd=8.58 ps=8.29  $ drives the output latches, the done stage, the controller and 50 um of wire; off in PD, so l=0.18
+xpg_p1 PGOOD HG pg_s VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=0.58 as=1.16 pd=8.29 ps=8.58  $ drives the output latches, the done stage, the controller and 50 um of wire; off in PD, so l=0.18
+xpg_n0 PGOOD PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PGOOD falls 169 ps after PD at ss 85 C (pwr bench, schematic)
 xpg_n1 PGOOD HG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wake only
 
 * CLAMP = NAND(PDB, HGB)
@@ -82,7 +80,7 @@ xhgb_p HGB HG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xhgb_n HGB HG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 18 clamps, 18 GO gates and 60 um of wire; every WL below 0.1 V 0.48 ns after PD at ss (wldrv bench, schematic)
 xclamp_p1 CLAMP HGB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xclamp_p0
-xclamp_n0 CLAMP PDB clamp_s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=3.29  $ release only
-xclamp_n1 clamp_s HGB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=3.29 ps=3.58  $ release only
+xclamp_n0 CLAMP PDB clamp_s VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=6.29  $ release only
+xclamp_n1 clamp_s HGB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=6.29 ps=6.58  $ release only
 
 .ends haust_pwr

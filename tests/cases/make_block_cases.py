@@ -137,6 +137,43 @@ def outlatch_cases():
           cut=lambda text: text.replace("e-09", "e-0$", 2).replace("e-0$", "e-09", 1))
 
 
+# PWR
+# PD rises through 50% at 1.05 ns: CLAMP follows 100 ps later, PGOOD falls 150 ps later, and VDDP,
+# falling from 1.8 V at 0.2 V/ns, passes 0.1 V 8.5 ns later. PD falls through 50% at 16.05 ns: VDDP
+# ramps from 16.5 to 22.5 ns, PGOOD rises 7.0 ns and CLAMP falls 7.2 ns after PD. The VDD current
+# peaks at 1.5 mA inside the wake-up, and a 3 mA spike after PGOOD + 1 ns is left out. 0.3 mA into
+# the periphery for 6 ns is 1.8 pC, or 1.0 pF at 1.8 V.
+
+PWR_END = 31 * NS
+
+
+def pwr_signals(vddp_start=VDD, refill=0.0):
+    return {
+        "v(pd)": ramps((0, 0), (1.0 * NS, 0), (1.1 * NS, VDD), (16.0 * NS, VDD), (16.1 * NS, 0)),
+        "v(vddp)": ramps((0, vddp_start), (1.05 * NS, vddp_start), (10.05 * NS, 0), (14.0 * NS, 0),
+                         (16.0 * NS, refill), (16.5 * NS, refill), (22.5 * NS, VDD)),
+        "v(pgood)": ramps((0, VDD), (1.15 * NS, VDD), (1.25 * NS, 0), (23.0 * NS, 0), (23.1 * NS, VDD)),
+        "v(clamp)": ramps((0, 0), (1.1 * NS, 0), (1.2 * NS, VDD), (23.2 * NS, VDD), (23.3 * NS, 0)),
+        "i(vdd)": ramps((0, 0), (16.5 * NS, 0), (17.0 * NS, -1.5e-3), (17.5 * NS, 0), (27.9 * NS, 0),
+                        (28.0 * NS, -3e-3), (28.1 * NS, 0)),
+        "i(vvddp_meter)": ramps((0, 0), (16.49 * NS, 0), (16.5 * NS, 0.3e-3), (22.5 * NS, 0.3e-3), (22.51 * NS, 0)),
+    }
+
+
+def pwr_cases():
+    write("pwr_known.dat", pwr_signals(), PWR_END)
+    write("pwr_not_empty.dat", pwr_signals(refill=0.5), PWR_END)
+    write("pwr_not_up.dat", pwr_signals(vddp_start=1.0), PWR_END)
+
+    signals = pwr_signals()
+    signals["v(pgood)"], signals["v(clamp)"] = signals["v(clamp)"], signals["v(pgood)"]
+    write("pwr_swapped.dat", signals, PWR_END)
+
+    write("pwr_short.dat", pwr_signals(), 24 * NS)
+    write("pwr_garbled.dat", pwr_signals(), PWR_END, cut=lambda text: text.replace("e-08", "e-0B", 1))
+
+
 if __name__ == "__main__":
     wldrv_cases()
     outlatch_cases()
+    pwr_cases()
