@@ -5,7 +5,6 @@ from pathlib import Path
 import klayout.db as db
 
 GRID = 0.005
-PITCH = 3.0  # one SA per array column
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
@@ -110,16 +109,12 @@ def row(cell, x0, y0, width, lengths):
 
 
 # SENSE AMPLIFIER
-# One column of the SA row, PITCH wide, with BL and BLB entering at the bottom and OUT, OUTB
-# leaving at the top. Both pairs are cross-quads: each half of a device sits in one row, and
-# the second row holds the mirror image, so both halves of A and B share one centroid. Every
-# row ends in an off dummy on the drain that it borders, so every finger sees the same poly
-# on both sides; neighbouring columns repeat the same dummies.
-
-SA_HEIGHT = 16.005
-# BL and BLB enter 2.1 um apart in each column, at 0.45 and 2.55 um.
-SA_SPINES = {"BL": 0.45, "OUTB": 0.45, "SBL": 1.06, "TAIL": 1.5, "SBLB": 1.94, "BLB": 2.55, "OUT": 2.55}
-SA_RAILS = {"VDDP": [0.505, 4.64], "VSS": [7.885, 11.06, 14.165, 15.605], "ISO": [1.09], "SAET": [15.05]}
+# One column of the SA row with BL and BLB entering at the bottom and OUT, OUTB leaving at the
+# top. Both pairs are cross-quads: each half of a device sits in one row, and the second row
+# holds the mirror image, so both halves of A and B share one centroid. Every row ends in an off
+# dummy on the drain that it borders, so every finger sees the same poly on both sides;
+# neighbouring columns repeat the same dummies. The rows are centred on the column, and the
+# heights follow from the device widths.
 
 
 def tap_strip(cell, x1, x2, y):
@@ -133,39 +128,71 @@ def tap_strip(cell, x1, x2, y):
     hwire(cell, "met1", x1, x2, y, 0.5)
 
 
-SA_DRAWN = {
-    "xiso_bl": (0.84, 0.15), "xiso_blb": (0.84, 0.15), "xn_bl": (3, 0.3), "xn_blb": (3, 0.3),
-    "xp_bl": (2, 0.15), "xp_blb": (2, 0.15), "xtail": (1.5, 0.15), "xout_n": (0.84, 0.15),
-    "xout_p": (0.84, 0.15), "xoutb_n": (0.84, 0.15), "xoutb_p": (0.84, 0.15),
-}
+def row_length(lengths):
+    return 2 * 0.27 + 0.29 * (len(lengths) - 1) + sum(lengths)
 
 
 def sense_amplifier():
-    drawn = {name: (parameters["w"], parameters["l"]) for name, _, _, parameters in subcircuit("haust_sa")[1]
-             if not name.startswith("xd")}
-    if drawn != SA_DRAWN:
-        sys.exit(f"core.py: haust_sa is drawn for {SA_DRAWN}, but its netlist now has {drawn}")
+    """The SA column cell and its geometry: pitch, height, spine x, rail heights, end caps."""
+    size = {name: (parameters["w"], parameters["l"]) for name, _, _, parameters in subcircuit("haust_sa")[1]}
+    w_iso, l_iso = size["xiso_bl"]
+    w_n, l_n = size["xn_bl"]
+    w_p, l_p = size["xp_bl"]
+    w_tail, l_tail = size["xtail"]
+    w_on, l_out = size["xout_n"]
+    w_op, _ = size["xout_p"]
+    finger_n, finger_p, finger_tail = snap(w_n / 2), snap(w_p / 2), snap(w_tail / 2)
+    for name, check in (("input finger", finger_n >= 1.4), ("load finger", finger_p >= 0.9),
+                        ("tail finger", finger_tail >= 0.74), ("matched pairs", size["xn_bl"] == size["xn_blb"] and size["xp_bl"] == size["xp_blb"])):
+        if not check:
+            sys.exit(f"core.py: the SA's {name} does not fit the drawn tracks: {size}")
+
+    # one SA per array column, 3 um or as wide as the input rows need
+    pitch = max(3.0, snap(row_length([l_n] * 4) + 0.39))
+    mid = pitch / 2
+    spine = {"BL": 0.45, "OUTB": 0.45, "SBL": mid - 0.44, "TAIL": mid, "SBLB": mid + 0.44, "BLB": pitch - 0.45, "OUT": pitch - 0.45}
     cell = layout.create_cell("core_sa")
-    spine = SA_SPINES
+
+    # heights, bottom to top
+    y_iso = 1.45
+    pad_b = y_iso + w_iso + 0.24
+    pad_a = pad_b + 0.47
+    y1 = pad_a + 0.32
+    band_p = y1 + finger_p + 0.32
+    y2 = band_p + 0.32
+    chain = y2 + finger_p + 0.505
+    yp = chain + 0.32
+    nwell_top = yp + w_op + 0.18
+    yn = nwell_top + 0.34
+    rail_gap = (yp + w_op + yn) / 2
+    yx = yn + w_on + 0.3
+    band_n = yx + finger_n + 0.275
+    yy = band_n + 0.275
+    pad_yb = yy + finger_n + 0.275
+    pad_ya = pad_yb + 0.4
+    yt = pad_ya + 0.515
+    saet = yt + finger_tail + 0.275
+    tap_top = saet + 0.555
+    height = tap_top + 0.4
 
     # WELLS, IMPLANTS, TAPS
-    rect(cell, "nwell", 0, 0.12, PITCH, 7.805)
-    rect(cell, "nsdm", 0, 0.0, PITCH, 0.9)
-    rect(cell, "psdm", 0, 0.9, PITCH, 7.885)
-    rect(cell, "nsdm", 0, 7.885, PITCH, 15.275)
-    rect(cell, "psdm", 0, 15.275, PITCH, SA_HEIGHT)
-    tap_strip(cell, 0, PITCH, 0.505)
-    tap_strip(cell, 0, PITCH, 15.605)
+    rect(cell, "nwell", 0, 0.12, pitch, nwell_top)
+    rect(cell, "nsdm", 0, 0.0, pitch, 0.9)
+    rect(cell, "psdm", 0, 0.9, pitch, rail_gap)
+    rect(cell, "nsdm", 0, rail_gap, pitch, tap_top - 0.33)
+    rect(cell, "psdm", 0, tap_top - 0.33, pitch, height)
+    tap_strip(cell, 0, pitch, 0.505)
+    tap_strip(cell, 0, pitch, tap_top)
 
     # ISOLATION
-    y = 1.45
-    left, gate_left = row(cell, 0.325, y, 0.84, [0.15])
-    right, gate_right = row(cell, 1.985, y, 0.84, [0.15])
+    island = row_length([l_iso])
+    left, gate_left = row(cell, 0.325, y_iso, w_iso, [l_iso])
+    right, gate_right = row(cell, pitch - 0.325 - island, y_iso, w_iso, [l_iso])
     for x in (gate_left[0], gate_right[0]):
-        rect(cell, "poly", x - 0.075, 1.09, x + 0.075, y)
+        rect(cell, "poly", x - l_iso / 2, 1.09, x + l_iso / 2, y_iso)
         poly_pad(cell, x, 1.09)
-    hwire(cell, "met1", 0, PITCH, 1.09)
-    track = y + 0.42
+    hwire(cell, "met1", 0, pitch, 1.09)
+    track = y_iso + w_iso / 2
     for x in (left[0], right[1]):
         mcon(cell, x, track, upright=True)
         via(cell, x, track, upright=True)
@@ -177,24 +204,25 @@ def sense_amplifier():
     via(cell, spine["SBLB"], track)
     vwire(cell, "met2", spine["BL"], 0, track + 0.16)
     vwire(cell, "met2", spine["BLB"], 0, track + 0.16)
+    spine_bottom = track - 0.16
 
     # LOAD PAIR
     # Row 1: dummy, A (gate SBLB), B (gate SBL), dummy; drains SBL left and SBLB right.
     # Row 2 mirrors it. The dummies run through both rows and tie to VDDP in the band between.
-    lengths = [0.15] * 4
-    y1, y2 = 3.32, 4.96
-    regions, gates = row(cell, 0.495, y1, 1.0, lengths)
-    row(cell, 0.495, y2, 1.0, lengths)
+    lengths = [l_p] * 4
+    x0 = mid - row_length(lengths) / 2
+    regions, gates = row(cell, x0, y1, finger_p, lengths)
+    row(cell, x0, y2, finger_p, lengths)
+    load_gate = gates[0]
     for x in (gates[0], gates[3]):
-        rect(cell, "poly", x - 0.075, y1 + 1.0, x + 0.075, y2)
-    for x in (gates[0], gates[3]):
-        poly_pad(cell, x, 4.64)
-    hwire(cell, "met1", 0, PITCH, 4.64, 0.32)
-    vwire(cell, "li", regions[2], y1 + 0.5, y2 + 0.5, 0.17)
-    mcon(cell, regions[2], 4.64)
+        rect(cell, "poly", x - l_p / 2, y1 + finger_p, x + l_p / 2, y2)
+        poly_pad(cell, x, band_p)
+    hwire(cell, "met1", 0, pitch, band_p, 0.32)
+    vwire(cell, "li", regions[2], y1 + finger_p / 2, y2 + finger_p / 2, 0.17)
+    mcon(cell, regions[2], band_p)
 
     for y, first, second in ((y1, "SBL", "SBLB"), (y2, "SBLB", "SBL")):
-        low, high = y + 0.25, y + 0.75
+        low, high = y + 0.25, y + finger_p - 0.25
         for x in regions[:2]:
             mcon(cell, x, low)
         for x in regions[3:]:
@@ -205,57 +233,60 @@ def sense_amplifier():
         hwire(cell, "met1", min(regions[3], spine[second]) - 0.16, max(regions[4], spine[second]) + 0.16, high)
 
     # row 1 gates: B to SBL from the lower pad, A to SBLB from the upper one
-    rect(cell, "poly", gates[2] - 0.075, 2.53, gates[2] + 0.075, y1)
-    poly_pad(cell, gates[2], 2.53)
-    hwire(cell, "met1", spine["SBL"] - 0.16, gates[2] + 0.16, 2.53)
-    via(cell, spine["SBL"], 2.53)
-    rect(cell, "poly", gates[1] - 0.075, 3.0, gates[1] + 0.075, y1)
-    poly_pad(cell, gates[1], 3.0)
-    hwire(cell, "met1", gates[1] - 0.16, spine["SBLB"] + 0.16, 3.0)
-    via(cell, spine["SBLB"], 3.0)
+    rect(cell, "poly", gates[2] - l_p / 2, pad_b, gates[2] + l_p / 2, y1)
+    poly_pad(cell, gates[2], pad_b)
+    hwire(cell, "met1", spine["SBL"] - 0.16, gates[2] + 0.16, pad_b)
+    via(cell, spine["SBL"], pad_b)
+    rect(cell, "poly", gates[1] - l_p / 2, pad_a, gates[1] + l_p / 2, y1)
+    poly_pad(cell, gates[1], pad_a)
+    hwire(cell, "met1", gates[1] - 0.16, spine["SBLB"] + 0.16, pad_a)
+    via(cell, spine["SBLB"], pad_a)
 
-    # row 2 gates run on into the output inverters and the upper input row: B and the OUTB
+    # row 2 gates run on into the output inverters and the lower input row: B and the OUTB
     # inverter on SBL, A and the OUT inverter on SBLB
     for x, pad in ((gates[1], spine["SBL"]), (gates[2], spine["SBLB"])):
-        rect(cell, "poly", x - 0.075, y2 + 1.0, x + 0.075, 9.285)
-        rect(cell, "poly", min(x, pad) - 0.075, 6.465 - 0.165, max(x, pad) + 0.075, 6.465 + 0.165)
-        poly_pad(cell, pad, 6.465)
-        via(cell, pad, 6.465)
+        rect(cell, "poly", x - l_out / 2, y2 + finger_p, x + l_out / 2, yx)
+        rect(cell, "poly", min(x, pad) - 0.075, chain - 0.165, max(x, pad) + 0.075, chain + 0.165)
+        poly_pad(cell, pad, chain)
+        via(cell, pad, chain)
 
     # OUTPUT INVERTERS
-    yp, yn = 6.785, 8.145
-    out_regions, _ = row(cell, 0.935, yp, 0.84, [0.15, 0.15])
-    row(cell, 0.935, yn, 0.84, [0.15, 0.15])
-    vwire(cell, "li", out_regions[1], y2 + 0.5, yp + 0.5, 0.17)
-    hwire(cell, "met1", 0, PITCH, 7.885)
-    vwire(cell, "li", out_regions[1], 7.885 - 0.085, yn + 0.5, 0.17)
-    mcon(cell, out_regions[1], 7.885)
+    lengths = [l_out] * 2
+    x0 = mid - row_length(lengths) / 2
+    out_regions, _ = row(cell, x0, yp, w_op, lengths)
+    row(cell, x0, yn, w_on, lengths)
+    vwire(cell, "li", out_regions[1], y2 + finger_p / 2, yp + w_op / 2, 0.17)
+    hwire(cell, "met1", 0, pitch, rail_gap)
+    vwire(cell, "li", out_regions[1], rail_gap - 0.085, yn + w_on / 2, 0.17)
+    mcon(cell, out_regions[1], rail_gap)
     for x in (out_regions[0], out_regions[2]):
-        vwire(cell, "li", x, yp + 0.5, yn + 0.4, 0.17)
-    track = yn + 0.42
+        vwire(cell, "li", x, yp + w_op / 2, yn + w_on / 2, 0.17)
+    track = yn + w_on / 2
     mcon(cell, out_regions[0], track)
     mcon(cell, out_regions[2], track)
     hwire(cell, "met1", spine["OUTB"] - 0.16, out_regions[0] + 0.16, track)
     hwire(cell, "met1", out_regions[2] - 0.16, spine["OUT"] + 0.16, track)
     via(cell, spine["OUTB"], track)
     via(cell, spine["OUT"], track)
-    vwire(cell, "met2", spine["OUTB"], track - 0.16, SA_HEIGHT)
-    vwire(cell, "met2", spine["OUT"], track - 0.16, SA_HEIGHT)
+    vwire(cell, "met2", spine["OUTB"], track - 0.16, height)
+    vwire(cell, "met2", spine["OUT"], track - 0.16, height)
+    shield_top = track - 0.455
 
     # INPUT PAIR
     # Row X, next to the inverters: dummy, B (gate SBL), A (gate SBLB), dummy, with the gates
     # fed from the inverters below. Row Y above mirrors it and has its gates contacted above.
-    lengths = [0.3] * 4
-    yx, yy = 9.285, 11.335
-    regions, gates = row(cell, 0.195, yx, 1.5, lengths)
-    row(cell, 0.195, yy, 1.5, lengths)
+    lengths = [l_n] * 4
+    x0 = mid - row_length(lengths) / 2
+    regions, gates = row(cell, x0, yx, finger_n, lengths)
+    row(cell, x0, yy, finger_n, lengths)
+    input_gate = gates[0]
     for x in (gates[0], gates[3]):
-        rect(cell, "poly", x - 0.15, yx + 1.5, x + 0.15, yy)
-        poly_pad(cell, x, 11.06)
-    hwire(cell, "met1", 0, PITCH, 11.06, 0.32)
+        rect(cell, "poly", x - l_n / 2, yx + finger_n, x + l_n / 2, yy)
+        poly_pad(cell, x, band_n)
+    hwire(cell, "met1", 0, pitch, band_n, 0.32)
 
     # TAIL between the two crossing tracks, so that it couples alike to both latch nodes
-    low, mid, high = yx + 0.3, yx + 0.75, yx + 1.2
+    low, mid_track, high = yx + 0.3, yx + finger_n / 2, yx + finger_n - 0.3
     for x in regions[:2]:
         mcon(cell, x, low)
     for x in regions[3:]:
@@ -264,10 +295,10 @@ def sense_amplifier():
     via(cell, spine["SBLB"], low)
     hwire(cell, "met1", spine["SBL"] - 0.16, regions[4] + 0.16, high)
     via(cell, spine["SBL"], high)
-    mcon(cell, regions[2], mid)
-    via(cell, regions[2], mid)
+    mcon(cell, regions[2], mid_track)
+    via(cell, regions[2], mid_track)
 
-    track = yy + 0.75
+    track = yy + finger_n / 2
     for x in regions[:2] + regions[3:]:
         mcon(cell, x, track)
     hwire(cell, "met1", regions[0] - 0.16, spine["SBL"] + 0.16, track)
@@ -278,39 +309,43 @@ def sense_amplifier():
     via(cell, regions[2], track, upright=True)
 
     # row Y gates: B to SBL from the lower pad, A to SBLB from the upper one
-    rect(cell, "poly", gates[2] - 0.15, yy + 1.5, gates[2] + 0.15, 13.11)
-    poly_pad(cell, gates[2], 13.11)
-    hwire(cell, "met1", spine["SBL"] - 0.16, gates[2] + 0.16, 13.11)
-    via(cell, spine["SBL"], 13.11)
-    rect(cell, "poly", gates[1] - 0.15, yy + 1.5, gates[1] + 0.15, 13.51)
-    poly_pad(cell, gates[1], 13.51)
-    hwire(cell, "met1", gates[1] - 0.16, spine["SBLB"] + 0.16, 13.51)
-    via(cell, spine["SBLB"], 13.51)
+    rect(cell, "poly", gates[2] - l_n / 2, yy + finger_n, gates[2] + l_n / 2, pad_yb)
+    poly_pad(cell, gates[2], pad_yb)
+    hwire(cell, "met1", spine["SBL"] - 0.16, gates[2] + 0.16, pad_yb)
+    via(cell, spine["SBL"], pad_yb)
+    rect(cell, "poly", gates[1] - l_n / 2, yy + finger_n, gates[1] + l_n / 2, pad_ya)
+    poly_pad(cell, gates[1], pad_ya)
+    hwire(cell, "met1", gates[1] - 0.16, spine["SBLB"] + 0.16, pad_ya)
+    via(cell, spine["SBLB"], pad_ya)
 
     # TAIL
-    yt = 14.025
-    tail, tail_gates = row(cell, 0.935, yt, 0.75, [0.15, 0.15])
-    rect(cell, "poly", tail_gates[0] - 0.075, yt + 0.83, tail_gates[1] + 0.075, 15.215)
-    poly_pad(cell, tail[1], 15.05)
-    hwire(cell, "met1", 0, PITCH, 15.05)
-    hwire(cell, "met1", 0, PITCH, 14.165)
-    mcon(cell, tail[0], 14.165)
-    mcon(cell, tail[2], 14.165)
-    square(cell, "mcon", tail[1], 14.575, 0.17)
-    square(cell, "via", tail[1], 14.575, 0.15)
-    square(cell, "met1", tail[1], 14.575, 0.32, 0.26)
-    square(cell, "met2", tail[1], 14.575, 0.26, 0.32)
+    lengths = [l_tail] * 2
+    tail, tail_gates = row(cell, mid - row_length(lengths) / 2, yt, finger_tail, lengths)
+    rect(cell, "poly", tail_gates[0] - l_tail / 2, yt + finger_tail + 0.08, tail_gates[1] + l_tail / 2, saet + 0.165)
+    poly_pad(cell, tail[1], saet)
+    hwire(cell, "met1", 0, pitch, saet)
+    hwire(cell, "met1", 0, pitch, yt + 0.14)
+    mcon(cell, tail[0], yt + 0.14)
+    mcon(cell, tail[2], yt + 0.14)
+    tail_via = yt + finger_tail - 0.2
+    square(cell, "mcon", tail[1], tail_via, 0.17)
+    square(cell, "via", tail[1], tail_via, 0.15)
+    square(cell, "met1", tail[1], tail_via, 0.32, 0.26)
+    square(cell, "met2", tail[1], tail_via, 0.26, 0.32)
 
     # SPINES
     # VDDP shields fill the gap between the bitline and output tracks, so each latch node sees
     # the same met2 on its outer side and none of the next column's latch nodes.
     for x in (spine["BL"], spine["BLB"]):
-        vwire(cell, "met2", x, 2.45, 7.95)
-        via(cell, x, 4.64)
-    vwire(cell, "met2", spine["SBL"], 1.87 - 0.16, 13.51 + 0.16)
-    vwire(cell, "met2", spine["SBLB"], 1.87 - 0.16, 13.51 + 0.16)
-    vwire(cell, "met2", spine["TAIL"], yx + 0.75 - 0.16, 14.575 + 0.16)
-    return cell
+        vwire(cell, "met2", x, spine_bottom + 0.74, shield_top)
+        via(cell, x, band_p)
+    vwire(cell, "met2", spine["SBL"], spine_bottom, pad_ya + 0.16)
+    vwire(cell, "met2", spine["SBLB"], spine_bottom, pad_ya + 0.16)
+    vwire(cell, "met2", spine["TAIL"], mid_track - 0.16, tail_via + 0.16)
+
+    rails = {"VDDP": [0.505, band_p], "VSS": [rail_gap, band_n, yt + 0.14, tap_top], "ISO": [1.09], "SAET": [saet]}
+    caps = [((y1, y2), finger_p, l_p, "VDDP", band_p, load_gate), ((yx, yy), finger_n, l_n, "VSS", band_n, input_gate)]
+    return cell, {"pitch": pitch, "height": height, "nwell": nwell_top, "spines": spine, "rails": rails, "caps": caps}
 
 
 def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
@@ -327,12 +362,11 @@ def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
 
 
 
-def end_cap(cell, x, side):
+def end_cap(cell, x, side, geometry):
     """The facing end of each pair row of a neighbouring column, left of x (side -1) or right of
     it (side 1), so that the first and last SA have the surroundings of every other. Drain,
     gate and source of each cap are on one rail."""
-    for rows, width, length, rail, band, gate in (((3.32, 4.96), 1.0, 0.15, "VDDP", 4.64, 0.84),
-                                                 ((9.285, 11.335), 1.5, 0.3, "VSS", 11.06, 0.615)):
+    for rows, width, length, rail, band, gate in geometry["caps"]:
         centre = x - gate if side < 0 else x + gate
         regions = (centre - length / 2 - 0.145, centre + length / 2 + 0.145)
         for y in rows:
@@ -701,6 +735,8 @@ def draw(path):
     stack(top, 1.5, strips[0] - 0.3, 1, 4)
 
     # LOGIC BLOCK
+    sa, geometry = sense_amplifier()
+    pitch, spines, height = geometry["pitch"], geometry["spines"], geometry["height"]
     devices = transistors([e for e in replica if e[0] == "xpre"]) + transistors(flatten("haust_saedrv"))
 
     # RBL and DETA devices first, next to the bus, then the SAE groups, then the rest, so that
@@ -713,7 +749,7 @@ def draw(path):
     for d in devices:
         step = 2 * COLUMN * max(1, -int(-(d[6] / 2 + 0.145) // (2 * COLUMN)))
         size = 2 * step * d[7] + 2 * COLUMN
-        if lengths[d[1]] + size > 16 * PITCH and current:
+        if lengths[d[1]] + size > 16 * pitch and current:
             tiers.append(current)
             current, lengths = [], {"n": 0, "p": 0}
         current.append(d)
@@ -734,25 +770,25 @@ def draw(path):
     start = bus[columns[-1]] + 1.4
 
     # SENSE AMPLIFIERS
-    sa = sense_amplifier()
     for column in range(16):
-        top.insert(db.DCellInstArray(sa.cell_index(), db.DTrans(db.DVector(start + column * PITCH, 0))))
-        x = start + column * PITCH
-        label(top, "met2", f"BL{column}", x + SA_SPINES["BL"], 0.1)
-        label(top, "met2", f"BLB{column}", x + SA_SPINES["BLB"], 0.1)
-    end = start + 16 * PITCH
-    rect(top, "nwell", start - 1.6, 0.12, end + 1.6, 7.805)
-    end_cap(top, start, -1)
-    end_cap(top, end, 1)
-    for y in (4.64, 11.06):
+        top.insert(db.DCellInstArray(sa.cell_index(), db.DTrans(db.DVector(start + column * pitch, 0))))
+        x = start + column * pitch
+        label(top, "met2", f"BL{column}", x + spines["BL"], 0.1)
+        label(top, "met2", f"BLB{column}", x + spines["BLB"], 0.1)
+    end = start + 16 * pitch
+    for x in (start - 1.6, end):
+        rect(top, "nwell", x, 0.12, x + 1.6, geometry["nwell"])
+    end_cap(top, start, -1, geometry)
+    end_cap(top, end, 1, geometry)
+    for y in (geometry["rails"]["VDDP"][1], geometry["rails"]["VSS"][1]):
         hwire(top, "met1", end, end + 1.4, y, 0.32)
-    for net, heights in SA_RAILS.items():
+    for net, heights in geometry["rails"].items():
         for y in heights:
             hwire(top, "met1", bus[net] - 0.2, start, y, 0.26)
             stack(top, bus[net], y, 1, 3)
 
     # logic block over the sense amplifiers
-    base = SA_HEIGHT + 0.6
+    base = height + 0.6
     tracks, _, logic_top = logic_block(top, start, base, tiers, external, bus)
     for net, heights in tracks.items():
         if net in bus:
@@ -777,7 +813,7 @@ def draw(path):
     # bus columns
     for net, x in bus.items():
         ys = list(tracks.get(net, []))
-        ys += SA_RAILS.get(net, [])
+        ys += geometry["rails"].get(net, [])
         ys += {"RBL": [strips[0] + 0.21, caps["RBL"][1] + caps["RBL"][3] / 2], "RWL": [strips[1] - 0.3, plate_top + 0.8],
                "VSS": [strips[0] + tap_low]}.get(net, [])
         vwire(top, "met3", x, min(ys) - 0.2, max(ys) + 0.2, 0.4)
@@ -786,9 +822,9 @@ def draw(path):
     # SA outputs up to the top edge on met4
     for column in range(16):
         for net, name in (("OUT", "SAO"), ("OUTB", "SAOB")):
-            x = start + column * PITCH + SA_SPINES[net]
-            stack(top, x, SA_HEIGHT - 0.25, 2, 4)
-            vwire(top, "met4", x, SA_HEIGHT - 0.45, logic_top, 0.3)
+            x = start + column * pitch + spines[net]
+            stack(top, x, height - 0.25, 2, 4)
+            vwire(top, "met4", x, height - 0.45, logic_top, 0.3)
             label(top, "met4", f"{name}{column}", x, logic_top - 0.2)
 
     top.flatten(-1, True)
