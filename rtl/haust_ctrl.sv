@@ -41,12 +41,14 @@ module haust_ctrl (
             woken = !PD & (start | woken);
 
     // CYCLE STATE
-    // low_seen is set while CLK is low and cleared while CLK is high during an access. Its input
-    // keeps the stored value across both gate transitions that can race it: CLK rising on an
-    // idle macro, and start falling while CLK is still high.
+    // low_seen is set while CLK is low and cleared while CLK is high during an access. The done
+    // event clears it too, so that an access started by the CLK term alone, if the start flop ever
+    // missed its edge, cannot restart itself while CLK stays high. Its input keeps the stored value
+    // across the gate transitions that can race it: CLK rising on an idle macro, and start or the
+    // done event falling while CLK is still high.
     always_latch
-        if (!CLK | start)
-            low_seen = !CLK | (low_seen & !start);
+        if (!CLK | start | DONE_EV)
+            low_seen = !CLK | (low_seen & !start & !DONE_EV);
 
     // armed leaves start out: the CLK term of WLEN must fall only after start has risen, which
     // low_seen ensures, because it is cleared through start.
@@ -60,15 +62,25 @@ module haust_ctrl (
 
     // INPUT LATCHES
     (* keep *) logic input_hold;   // closes the input latches, one net for the flow to size
+    (* keep *) logic write_hold;   // closes the WE latch
 
     assign input_hold = CLK | start;
+
+    // WE waits for the done event to fall as well. When it followed start, a read followed by a
+    // write raised WE while the SAs were still closing, ISO stayed high, and the SAs kept the
+    // read's word through the writes that followed. The address and data latches open at once,
+    // so the decoder has the whole close to settle for a host that raises CLK at DONE.
+    assign write_hold = CLK | start | DONE_EV;
 
     always_latch
         if (!input_hold) begin
             AL  = A;
-            WEL = WE;
             DL  = D;
         end
+
+    always_latch
+        if (!write_hold)
+            WEL = WE;
 
     logic spd_latched;
 
