@@ -7,6 +7,7 @@ HAUST power block: PD entry, VDDP discharge and wake-up into the periphery's own
 .include cells/haust_wdrv.spice
 .include cells/haust_core.spice
 .include cells/haust_outlatch.spice
+.include cells/haust_bitcell.spice
 
 * BENCH DRIVER
 .subckt bench_inv A Y VDD VSS wn=1 wp=2
@@ -15,8 +16,9 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={wp*0.29} as={wp*0.29} p
 .ends
 
 * TIMELINE
-* Powered and idle, then PD long enough for VDDP to empty, then the wake-up.
-.param t_pd=1n t_wake=16n t_end=31n
+* Powered and idle, then PD long enough for VDDP to empty, the wake-up, and one write of row 0
+* whose precharge restore shows the droop of VDDP.
+.param t_pd=1n t_wake=16n t_write=28n t_end=33n
 
 * SUPPLY
 vdd VDD 0 {vdd}
@@ -35,10 +37,14 @@ vvddp_meter VDDP VDDP_LOAD 0
 * The blocks of haust.spice on VDDP, idle: the controller holds its outputs low in PD. The array
 * stays on VDD, so only its side of each bitline is kept, 11 fF: the 8 fF wire of haust_array and
 * 16 access drains of about 0.2 fF. The charge that they draw in the wake-up, over VDD, is printed
-* as vddp_load_pf (1.1 to 1.4 pF over the corners), on top of the 1.06 pF MIM in haust_pwr.
+* as vddp_load_pf (1.1 to 1.4 pF over the corners).
 vctrl CTRL_LOW_SRC 0 0
 rctrl CTRL_LOW_SRC CTRL_LOW 100
-xctlbuf CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW
+vwlen_ctrl WLEN_CTRL_SRC 0 pwl(0 0 {t_write} 0 {t_write+100p} {vdd} {t_write+2n} {vdd} {t_write+2.1n} 0)
+rwlen_ctrl WLEN_CTRL_SRC WLEN_CTRL 100
+vwel_ctrl WEL_CTRL_SRC 0 pwl(0 0 {t_write-0.5n} 0 {t_write-0.4n} {vdd} {t_write+2.5n} {vdd} {t_write+2.6n} 0)
+rwel_ctrl WEL_CTRL_SRC WEL_CTRL 100
+xctlbuf WLEN_CTRL CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW WEL_CTRL CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW
 + WLEN AL0 AL1 AL2 AL3 WEL FAST DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDDP_LOAD 0 haust_ctlbuf
 xdec AL0 AL1 AL2 AL3 DEC0 DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 DEC9 DEC10 DEC11 DEC12 DEC13 DEC14 DEC15 VDDP_LOAD 0 haust_rowdec
 xwl DEC0 DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 DEC9 DEC10 DEC11 DEC12 DEC13 DEC14 DEC15 FAST WLEN STOP CLAMP
@@ -82,6 +88,31 @@ cblb14 BLB14 0 11f
 cbl15 BL15 0 11f
 cblb15 BLB15 0 11f
 
+* ROW 0
+* The cells of the row that the write selects, each holding the 1 that the write replaces, and the
+* 48 um wordline wire of haust_array.
+xrow0_0 BL0 BLB0 WL0 VDD 0 haust_bitcell
+xrow0_1 BL1 BLB1 WL0 VDD 0 haust_bitcell
+xrow0_2 BL2 BLB2 WL0 VDD 0 haust_bitcell
+xrow0_3 BL3 BLB3 WL0 VDD 0 haust_bitcell
+xrow0_4 BL4 BLB4 WL0 VDD 0 haust_bitcell
+xrow0_5 BL5 BLB5 WL0 VDD 0 haust_bitcell
+xrow0_6 BL6 BLB6 WL0 VDD 0 haust_bitcell
+xrow0_7 BL7 BLB7 WL0 VDD 0 haust_bitcell
+xrow0_8 BL8 BLB8 WL0 VDD 0 haust_bitcell
+xrow0_9 BL9 BLB9 WL0 VDD 0 haust_bitcell
+xrow0_10 BL10 BLB10 WL0 VDD 0 haust_bitcell
+xrow0_11 BL11 BLB11 WL0 VDD 0 haust_bitcell
+xrow0_12 BL12 BLB12 WL0 VDD 0 haust_bitcell
+xrow0_13 BL13 BLB13 WL0 VDD 0 haust_bitcell
+xrow0_14 BL14 BLB14 WL0 VDD 0 haust_bitcell
+xrow0_15 BL15 BLB15 WL0 VDD 0 haust_bitcell
+cwire_wl0 WL0 0 10f
+.ic v(xrow0_0.Q)={vdd} v(xrow0_0.QB)=0 v(xrow0_1.Q)={vdd} v(xrow0_1.QB)=0 v(xrow0_2.Q)={vdd} v(xrow0_2.QB)=0 v(xrow0_3.Q)={vdd} v(xrow0_3.QB)=0
++ v(xrow0_4.Q)={vdd} v(xrow0_4.QB)=0 v(xrow0_5.Q)={vdd} v(xrow0_5.QB)=0 v(xrow0_6.Q)={vdd} v(xrow0_6.QB)=0 v(xrow0_7.Q)={vdd} v(xrow0_7.QB)=0
++ v(xrow0_8.Q)={vdd} v(xrow0_8.QB)=0 v(xrow0_9.Q)={vdd} v(xrow0_9.QB)=0 v(xrow0_10.Q)={vdd} v(xrow0_10.QB)=0 v(xrow0_11.Q)={vdd} v(xrow0_11.QB)=0
++ v(xrow0_12.Q)={vdd} v(xrow0_12.QB)=0 v(xrow0_13.Q)={vdd} v(xrow0_13.QB)=0 v(xrow0_14.Q)={vdd} v(xrow0_14.QB)=0 v(xrow0_15.Q)={vdd} v(xrow0_15.QB)=0
+
 * WIRE ESTIMATES
 * As in haust.spice.
 cwire_wlen WLEN 0 25f
@@ -122,7 +153,7 @@ cctrl_pgood PGOOD 0 6f
 + v(xout.xbit12.QL)=0 v(xout.xbit12.QB)={vdd} v(Q12)=0 v(xout.xbit13.QL)=0 v(xout.xbit13.QB)={vdd} v(Q13)=0 v(xout.xbit14.QL)=0 v(xout.xbit14.QB)={vdd} v(Q14)=0
 + v(xout.xbit15.QL)=0 v(xout.xbit15.QB)={vdd} v(Q15)=0
 
-.save v(PD) v(VDDP) v(PGOOD) v(CLAMP) i(vdd) i(vvddp_meter)
+.save v(PD) v(VDDP) v(PGOOD) v(CLAMP) v(WLEN) i(vdd) i(vvddp_meter)
 .tran 10p {t_end} 0 20p
 
 .control
@@ -130,6 +161,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pwr.dat v(PD) v(VDDP) v(PGOOD) v(CLAMP) i(vdd) i(vvddp_meter)
+wrdata pwr.dat v(PD) v(VDDP) v(PGOOD) v(CLAMP) v(WLEN) i(vdd) i(vvddp_meter)
 .endc
 .end

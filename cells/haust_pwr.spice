@@ -2,7 +2,7 @@
 
 * PD BUFFER
 xpdb_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight gates; off in PD, so l=0.18
-xpdb_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its fall starts the clamps and turns the header off
+xpdb_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ its fall starts the clamps and turns the header off
 xpdd_p PDD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ discharge gate only
 xpdd_n PDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge gate only
 
@@ -29,14 +29,14 @@ xhead14 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.
 * limit the step that closes the last few percent.
 xhg_p0 HG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turns the header off at PD
 xhg_p1 HG GOOD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xhg_p0
-xhg_n0 HG PDB hg_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ slow on purpose: the header step sets the peak VDD current, 2.04 mA at ff, and PGOOD waits for it, 9.40 ns after PD at ss 85 C (pwr bench, schematic)
-xhg_n1 hg_s GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ slow on purpose: the header step sets the peak VDD current, 2.04 mA at ff, and PGOOD waits for it, 9.40 ns after PD at ss 85 C (pwr bench, schematic)
+xhg_n0 HG PDB hg_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ slow on purpose: the header step sets the peak VDD current, 1.59 mA at ff, and PGOOD waits for it, 6.68 ns after PD at ss 85 C (pwr bench, schematic)
+xhg_n1 hg_s GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ slow on purpose: the header step sets the peak VDD current, 1.59 mA at ff, and PGOOD waits for it, 6.68 ns after PD at ss 85 C (pwr bench, schematic)
 
 * RAMP HEADER
 * A pfet mirror copies four times the current of a long nfet into VDDP, so the ramp current follows the
 * nfet and not the pfet, whose current spreads more over the corners.
-xramp VDDP RG VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ peak VDD current 0.82 mA at ss 85 C and 2.04 mA at ff with the header step (pwr bench, schematic)
-xramp_ref RG RG VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ peak VDD current 0.82 mA at ss 85 C and 2.04 mA at ff with the header step (pwr bench, schematic)
+xramp VDDP RG VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ peak VDD current 0.76 mA at ss 85 C and 1.59 mA at ff with the header step (pwr bench, schematic)
+xramp_ref RG RG VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ peak VDD current 0.76 mA at ss 85 C and 1.59 mA at ff with the header step (pwr bench, schematic)
 xramp_bias RG RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ l=1 narrows the spread of the ramp current over the corners
 xramp_off RG RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns the mirror off
 
@@ -47,13 +47,12 @@ xramp_n0 RAMP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xramp_n1 RAMP GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum useful
 
 * DECOUPLING
-* The header carries the access current, so the MIM only takes the edges. More of it would slow the wake,
-* because the ramp current is capped by the inrush limit.
-xdecap0 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.53 pF
-xdecap1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.53 pF
+* No MIM on VDDP. The periphery's own junctions and gates, 1.1 to 1.4 pF, take the edges of an
+* access, and a MIM would only slow the ramp, whose current the inrush bound caps. A write's restore
+* droops VDDP by 3.2% at ss, -40 C (pwr bench, schematic).
 
 * DISCHARGE
-xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDDP below 0.1 V 8.48 ns after PD at ss 85 C, 5.15 ns at ff (pwr bench, schematic)
+xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDDP below 0.1 V 4.86 ns after PD at ss 85 C, 3.28 ns at ff (pwr bench, schematic)
 
 * POWER-GOOD DETECTOR
 * Schmitt trigger on VDDP. The footer cuts the input stage in PD, when VDDP crosses mid-rail on its way down.
@@ -76,11 +75,11 @@ xpg_n0 PGOOD PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xpg_n1 PGOOD HG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wake only
 
 * CLAMP = NAND(PDB, HGB)
-xhgb_p HGB HG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off in PD, so l=0.18
+xhgb_p HGB HG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ switches early in HG's fall, so the clamps release before PGOOD rises; off in PD, so l=0.18
 xhgb_n HGB HG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 18 clamps, 18 GO gates and 60 um of wire; every WL below 0.1 V 0.48 ns after PD at ss (wldrv bench, schematic)
-xclamp_p1 CLAMP HGB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xclamp_p0
-xclamp_n0 CLAMP PDB clamp_s VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=6.29  $ release only
-xclamp_n1 clamp_s HGB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=6.29 ps=6.58  $ release only
+xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 18 clamps, 18 GO gates and 60 um of wire; every WL below 0.1 V 0.43 ns after PD at ss (wldrv bench, schematic)
+xclamp_p1 CLAMP HGB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches xclamp_p0
+xclamp_n0 CLAMP PDB clamp_s VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=0.87 pd=12.58 ps=12.29  $ release only
+xclamp_n1 clamp_s HGB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=12.29 ps=12.58  $ release only
 
 .ends haust_pwr

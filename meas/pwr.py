@@ -3,11 +3,12 @@ import sys
 
 import waveform
 
-RECORD_END = 31e-9     # t_end of benches/pwr.sp
+RECORD_END = 33e-9     # t_end of benches/pwr.sp
 EMPTY_V = 0.1          # VDDP below this is empty
 UP = 0.95              # share of VDD that VDDP holds before PD
 SETTLE = 1e-9          # the inrush and load windows close this long after PGOOD rises
-COLUMNS = ["v(pd)", "v(vddp)", "v(pgood)", "v(clamp)", "i(vdd)", "i(vvddp_meter)"]
+COLUMNS = ["v(pd)", "v(vddp)", "v(pgood)", "v(clamp)", "v(wlen)", "i(vdd)", "i(vvddp_meter)"]
+RESTORE = 1.5e-9      # the droop window runs this long past WLEN falling
 
 
 def entry(waves, vdd):
@@ -24,8 +25,8 @@ def entry(waves, vdd):
 
 
 def wake(waves, vdd, pd):
-    """PD fall to PGOOD 50% and CLAMP 50%, in seconds, peak VDD current in amperes, the
-    periphery's charge over VDD in farads and VDDP's share of VDD when PGOOD rises."""
+    """The time PGOOD rises; PD fall to PGOOD 50% and CLAMP 50%, in seconds; peak VDD current in
+    amperes; the periphery's charge over VDD in farads; VDDP's share of VDD when PGOOD rises."""
     time = waves.time
     release = waveform.first_crossing(time, waves["v(pd)"], vdd / 2, "fall", after=pd, what="PD")
     level = waveform.value_at(time, waves["v(vddp)"], release)
@@ -39,14 +40,26 @@ def wake(waves, vdd, pd):
     peak = float(-waves["i(vdd)"][inside].min())
     charge = waveform.average(time, waves["i(vvddp_meter)"], release, end) * (end - release)
     supply = waveform.value_at(time, waves["v(vddp)"], pgood) / vdd
-    return pgood - release, clamp - release, peak, charge / vdd, supply
+    return pgood, pgood - release, clamp - release, peak, charge / vdd, supply
+
+
+def droop(waves, vdd, pgood):
+    """Largest drop of VDDP below its level at WLEN rising, through the write and its restore, in volts."""
+    time = waves.time
+    start = waveform.first_crossing(time, waves["v(wlen)"], vdd / 2, "rise", after=pgood, what="WLEN")
+    end = waveform.first_crossing(time, waves["v(wlen)"], vdd / 2, "fall", after=start, what="WLEN") + RESTORE
+    if end > time[-1]:
+        raise waveform.MeasError(f"the record ends {(end - time[-1]) * 1e9:.2f} ns before the restore does")
+    level = waveform.value_at(time, waves["v(vddp)"], start)
+    inside = (time >= start) & (time <= end)
+    return level - float(waves["v(vddp)"][inside].min())
 
 
 def main():
     waves = waveform.load(waveform.run_dir() / "pwr.dat", COLUMNS, until=RECORD_END)
     vdd = waveform.env_float("SIGNOFF_VDD")
     pd, clamp_on, pgood_off, empty = entry(waves, vdd)
-    wake_time, clamp_off, inrush, load, supply = wake(waves, vdd, pd)
+    pgood, wake_time, clamp_off, inrush, load, supply = wake(waves, vdd, pd)
     waveform.emit("clamp_on_ps", clamp_on * 1e12)
     waveform.emit("pgood_off_ps", pgood_off * 1e12)
     waveform.emit("vddp_empty_ns", empty * 1e9)
@@ -55,6 +68,7 @@ def main():
     waveform.emit("inrush_ma", inrush * 1e3)
     waveform.emit("vddp_load_pf", load * 1e12)
     waveform.emit("vddp_at_pgood_pct", supply * 100)
+    waveform.emit("droop_pct", droop(waves, vdd, pgood) / vdd * 100)
 
 
 if __name__ == "__main__":

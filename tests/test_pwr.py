@@ -30,6 +30,7 @@ def test_known_entry_and_wake(tmp_path, monkeypatch, capsys):
     assert figures["inrush_ma"] == pytest.approx(1.5, abs=1e-4)
     assert figures["vddp_load_pf"] == pytest.approx(1.0, abs=0.01)
     assert figures["vddp_at_pgood_pct"] == pytest.approx(100, abs=1e-4)
+    assert figures["droop_pct"] == pytest.approx(5.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -142,18 +142,21 @@ def outlatch_cases():
 # falling from 1.8 V at 0.2 V/ns, passes 0.1 V 8.5 ns later. PD falls through 50% at 16.05 ns: VDDP
 # ramps from 16.5 to 22.5 ns, PGOOD rises 7.0 ns and CLAMP falls 7.2 ns after PD. The VDD current
 # peaks at 1.5 mA inside the wake-up, and a 3 mA spike after PGOOD + 1 ns is left out. 0.3 mA into
-# the periphery for 6 ns is 1.8 pC, or 1.0 pF at 1.8 V.
+# the periphery for 6 ns is 1.8 pC, or 1.0 pF at 1.8 V. The write's WLEN runs from 28.05 to 30.05 ns
+# and VDDP dips by 90 mV, 5.0% of VDD, 0.25 ns after it.
 
-PWR_END = 31 * NS
+PWR_END = 33 * NS
 
 
 def pwr_signals(vddp_start=VDD, refill=0.0):
     return {
         "v(pd)": ramps((0, 0), (1.0 * NS, 0), (1.1 * NS, VDD), (16.0 * NS, VDD), (16.1 * NS, 0)),
         "v(vddp)": ramps((0, vddp_start), (1.05 * NS, vddp_start), (10.05 * NS, 0), (14.0 * NS, 0),
-                         (16.0 * NS, refill), (16.5 * NS, refill), (22.5 * NS, VDD)),
+                         (16.0 * NS, refill), (16.5 * NS, refill), (22.5 * NS, VDD), (30.05 * NS, VDD),
+                         (30.3 * NS, VDD - 0.09), (30.6 * NS, VDD)),
         "v(pgood)": ramps((0, VDD), (1.15 * NS, VDD), (1.25 * NS, 0), (23.0 * NS, 0), (23.1 * NS, VDD)),
         "v(clamp)": ramps((0, 0), (1.1 * NS, 0), (1.2 * NS, VDD), (23.2 * NS, VDD), (23.3 * NS, 0)),
+        "v(wlen)": ramps((0, 0), (28.0 * NS, 0), (28.1 * NS, VDD), (30.0 * NS, VDD), (30.1 * NS, 0)),
         "i(vdd)": ramps((0, 0), (16.5 * NS, 0), (17.0 * NS, -1.5e-3), (17.5 * NS, 0), (27.9 * NS, 0),
                         (28.0 * NS, -3e-3), (28.1 * NS, 0)),
         "i(vvddp_meter)": ramps((0, 0), (16.49 * NS, 0), (16.5 * NS, 0.3e-3), (22.5 * NS, 0.3e-3), (22.51 * NS, 0)),

@@ -3,10 +3,9 @@
 The ramp of the power block was sized with 300 fF of periphery on VDDP. The pwr bench loads VDDP
 with the blocks of the top netlist that sit on it (controller buffers, decoder, wordline drivers,
 precharge, write drivers and the core, with the array's side of each bitline), and they draw the
-charge of 1.10 to 1.35 pF over the corners, on top of the 1.06 pF MIM in the block.
-
-With that load the wake-up misses the plan's budget of 8 ns from an empty VDDP to PGOOD at the
-slow corner:
+charge of 1.1 to 1.4 pF over the corners. With that load and the block's two MIM capacitors
+(1.06 pF) the wake-up missed the plan's budget of 8 ns from an empty VDDP to PGOOD, and the peak
+VDD current at ff was over the plan's 2 mA:
 
 | Corner | PD to PGOOD | Peak VDD current | VDDP below 0.1 V after PD |
 |---|---|---|---|
@@ -14,11 +13,21 @@ slow corner:
 | ss, -40 C | 8.11 ns | 0.95 mA | 6.34 ns |
 | ff, 85 C | 5.03 ns | 2.04 mA | 5.15 ns |
 
-The mirror ramps VDDP at about 0.6 mA at ss, 85 C, so the ramp to the detector's trip takes about
-7 ns. After the trip the main header's gate is pulled down slowly, so that the header's step stays
-small at ff, and PGOOD waits for that gate, which costs about 1.8 ns at ss. At ff the step already
-takes the peak VDD current to 2.04 mA, over the plan's 2 mA, so neither the ramp current nor the
-gate's pull-down can simply be raised.
+The mirror ramps VDDP at about 0.6 mA at ss, 85 C, and after the detector trips the main header's
+gate is pulled down slowly, which sets the step at ff. Neither could be made faster without raising
+the peak current at ff.
 
-The rows pwr_wake_ns and pwr_inrush_ma hold the block to both bounds and stand in the pending
-list until the block meets them.
+The MIM capacitors were removed. The periphery's own capacitance takes the edges of an access: the
+bench's write of row 0 droops VDDP by at most 3.2% (ss, -40 C), inside the plan's 5%. The same
+bench now gives, on the schematic:
+
+| Corner | PD to PGOOD | Peak VDD current | VDDP below 0.1 V after PD | Droop in a write |
+|---|---|---|---|---|
+| ss, 85 C | 6.69 ns | 0.76 mA | 4.86 ns | 2.4% |
+| ss, -40 C | 5.74 ns | 0.81 mA | 3.50 ns | 3.2% |
+| ff, 85 C | 3.84 ns | 1.59 mA | 3.28 ns | 2.8% |
+
+The clamps used to release 0.4 ns after PGOOD at ss, 85 C, so the first access after a wake-up
+waited for its wordline. HGB now switches earlier in the header gate's fall and the CLAMP pull-down
+is stronger, so CLAMP falls about 0.1 ns before PGOOD rises at every corner above. The rows
+pwr_wake_ns and pwr_inrush_ma hold the block to the plan's two bounds.
