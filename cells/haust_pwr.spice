@@ -59,7 +59,7 @@ xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xdet_p0 det_p VDDP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ on in PD, leakage no concern
 xdet_p1 DETB VDDP det_p VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ on in PD, leakage no concern
 xdet_n0 DETB VDDP det_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ minimum
-xdet_n1 det_n VDDP det_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=1.13 ps=1.13  $ sets the rising trip high, so VDDP is within 0.2% of VDD when PGOOD rises at ss and ff (pwr bench, schematic)
+xdet_n1 det_n VDDP det_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=1.13 ps=1.13  $ sets the rising trip high, so VDDP is above 99.7% of VDD when PGOOD rises at ss and ff (pwr bench, schematic)
 xdet_foot det_f PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=1.13 ps=1.42  $ minimum
 xdet_nfb VDD DETB det_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the trip against xdet_n1, see there
 xdet_pfb VSS DETB det_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lowers the falling trip; off in PD, so l=0.18

@@ -80,6 +80,7 @@ def main():
     waveform.emit("wlen_to_rwl_ps", max(figure[0] for figure in replicas) * 1e12)
     waveform.emit("rwl_rise_ns", max(figure[1] for figure in replicas) * 1e9)
     waveform.emit("stop_to_rwl_ps", max(figure[2] for figure in replicas) * 1e12)
+    # The done stage's two minimum gates stay in the share of each row, about 0.1 fF.
     waveform.emit("stop_row_ff", (net - STOP_WIRE_FF) / STOP_INPUTS)
     waveform.emit("wl_clamp_ns", clamp(waves, vdd) * 1e9)
 
