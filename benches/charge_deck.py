@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ("VDDP", "VDD", "VDDC")
+SUPPLIES = ("VDDP", "VDD")
+sys.path.insert(0, str(ROOT / "meas"))
+from charge import METER_OHMS  # noqa: E402
 
 
 def metered(netlist, cell, renames=None):
@@ -28,10 +30,10 @@ def metered(netlist, cell, renames=None):
                 # The power block's VDDP pin is the header's output, which feeds the others.
                 if net in SUPPLIES and not (model == "haust_pwr" and net == "VDDP"):
                     nets[index] = f"{net}_{group}"
-                    meters[f"{group}_{net}"] = f"vq_{group}_{net.lower()} {net} {net}_{group} 0"
+                    meters[f"{group}_{net}"] = f"rq_{group}_{net.lower()} {net} {net}_{group} {METER_OHMS}"
             line = " ".join([name, *nets, (renames or {}).get(model, model)])
         lines.append(line)
-    return "\n".join(lines), [meter.split()[0] for meter in meters.values()]
+    return "\n".join(lines), [meter.split()[1:3] for meter in meters.values()]
 
 
 def main(output):
@@ -39,8 +41,13 @@ def main(output):
     top, meters = metered((ROOT / "cells" / "haust.spice").read_text(), "haust", {"haust_core": "haust_core_metered"})
     top = top.replace(".subckt haust_metered ", ".subckt haust ", 1)
     core = core[core.index(".subckt haust_core_metered"):]
-    probes = " ".join([f"i(v.xmacro.{meter})" for meter in meters]
-                      + [f"i(v.xmacro.xcore.{meter})" for meter in core_meters])
+    # A port of the subcircuit takes its name from the level above.
+    top_rail = {"VDD": "VDD", "VDDP": "xmacro.VDDP"}
+    core_rail = {"VDD": "xmacro.VDD_xcore", "VDDP": "xmacro.VDDP_xcore"}
+    pairs = ([(top_rail[rail], f"xmacro.{block}") for rail, block in meters]
+             + [(core_rail[rail], f"xmacro.xcore.{block}") for rail, block in core_meters])
+    nodes = " ".join(sorted({f"v({node})" for pair in pairs for node in pair}))
+    probes = " ".join(f"v({rail},{block})" for rail, block in pairs)
     signals = "v(CLK) v(PD) v(DONE) " + " ".join(f"v(Q{bit})" for bit in range(16))
     deck = "\n".join([
         "HAUST charge per block, alternating checkerboard writes and reads at 100 MHz",
@@ -51,16 +58,15 @@ def main(output):
         ".include benches/stim/avgcur.inc",
         ".include benches/macro.inc",
         ".param spd=1",
-        f".save {signals} i(vdd) {probes}",
-        "* The metered copy did not find its operating point, so the run starts from the .ic state and\n* zero elsewhere, in PD, and the window opens after four warm-up cycles.",
-        ".tran 0.1n {t_stop} uic",
+        f".save {signals} i(vdd) i(vddc) {nodes}",
+        ".tran 0.1n {t_stop}",
         "",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"wrdata charge.dat {signals} i(vdd) {probes}",
+        f"wrdata charge.dat {signals} i(vdd) i(vddc) {probes}",
         ".endc",
         ".end",
         "",

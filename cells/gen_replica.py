@@ -25,7 +25,7 @@ def cell_devices():
     return lines
 
 
-def netlist(rbl_load_w, rbl_load_l, match_w, match_l):
+def netlist(rbl_load_w, rbl_load_l):
     devices = cell_devices()
     devices_by_name = {device[0]: device for device in devices}
     lines = [
@@ -51,11 +51,8 @@ def netlist(rbl_load_w, rbl_load_l, match_w, match_l):
         f"xload RBL VSS sky130_fd_pr__cap_mim_m3_1 w={rbl_load_w} l={rbl_load_l}  $ C_R sets the replica term of the split; the fast split stays near 0.4 VDDP at ss, and the replica term is several times the driver term at every corner (split bench)",
         "cwire_rbl RBL VSS 8f  $ 38 um of replica column at 0.2 fF/um",
         "",
-        "* REPLICA WORDLINE LOADS",
-        "* The 4 cells on each replica wordline load it less than 16 cells load a WL, so each gets the",
-        "* missing gate load as a capacitor to keep RWL and WL rising together.",
-        f"xmatch_rwl RWL VSS sky130_fd_pr__cap_mim_m3_1 w={match_w} l={match_l}  $ gate load of the 12 cells that RWL lacks against a WL, less the extra wire",
-        f"xmatch_rwlf RWLF VSS sky130_fd_pr__cap_mim_m3_1 w={match_w} l={match_l}  $ as xmatch_rwl",
+        "* REPLICA WORDLINE WIRE",
+        "* The replica wordline rows are scaled to these 4 cells and their wire, so no load is added.",
         "cwire_rwl RWL VSS 12f  $ 48 um across the array plus 10 um down the column at 0.2 fF/um",
         "cwire_rwlf RWLF VSS 12f  $ as cwire_rwl",
         "",
@@ -68,4 +65,4 @@ def netlist(rbl_load_w, rbl_load_l, match_w, match_l):
 
 
 if __name__ == "__main__":
-    (HERE / "haust_replica.spice").write_text(netlist(4.6, 4.6, 6.8, 6.8))
+    (HERE / "haust_replica.spice").write_text(netlist(4.6, 4.6))

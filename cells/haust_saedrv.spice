@@ -1,22 +1,15 @@
-.subckt haust_saegroup DETA WEB SAE ISO SAET VDDP VSS
+.subckt haust_saegroup DETB WEB SAE ISO SAET VDDP VSS
 
 * SAE
-* SAEB drives the SAE inverter alone, so SAE follows DETA by two lightly loaded stages.
-xsaeb_n SAEB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the timed edge is the fall
-xsaeb_p SAEB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ only resets SAE, so weak, which keeps the DETA load down
-xsae_n SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ SAE fall is not timed
-xsae_p SAE SAEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the SAE wire and one SAET buffer
-cwire_saeb SAEB VSS 1f  $ 5 um between the two inverters
+xsae_p SAE DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the SAE wire and one SAET buffer
+xsae_n SAE DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ SAE fall is not timed
 
 * ISOLATION
-* ISO = NAND(ISOB, WEB) rises with SAE and closes the isolation pfets. In a write it stays high.
-xisob_n ISOB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsaeb_n
-xisob_p ISOB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as xsaeb_p
-xiso_pa ISO ISOB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises 8 of the 32 isolation gates and a quarter of the ISO wire
+* ISO = NAND(DETB, WEB) rises with SAE and closes the isolation pfets. In a write it stays high.
+xiso_pa ISO DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises 8 of the 32 isolation gates and a quarter of the ISO wire
 xiso_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ISO high through a write; WE moves only while idle
-xiso_na ISO ISOB iso_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ releases the isolation at the cycle close; not timed
-xiso_nb iso_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xiso_na
-cwire_isob ISOB VSS 1f  $ 5 um between the two gates
+xiso_na ISO DETB iso_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ releases the isolation at the cycle close; not timed
+xiso_nb iso_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ as xiso_na
 
 * LATCH TAIL
 * SAET waits two stages after SAE, by which time ISO has closed the isolation pfets.
@@ -34,26 +27,30 @@ xwlenb_n WLENB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xwlenb_p WLENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xwlenb_n
 xweb_n WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the detector enable and the four ISO gates; WE moves only while idle
 xweb_p WEB WE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xweb_n
-xenb_na ENB WLEN ENB_S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ turns the SAE detector on before RBL moves
+* The detector's pull-up waits for RWL, which rises with the selected wordline, so it does not
+* fight the detector's pull-down through the wordline's own delay.
+xenb_na ENB RWL ENB_S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ turns the detector on as RBL starts to fall
 xenb_nb ENB_S WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ as xenb_na
-xenb_pa ENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns it off when the cycle closes
+xenb_pa ENB RWL VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns it off once the wordlines close
 xenb_pb ENB WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ and keeps it off in writes
 
-* DETECTORS
-* Ratioed detectors: the pull-up is fully on during an access, so the output rises quickly once RBL
-* has fallen far enough that the nfet can no longer hold it. A CMOS inverter would not do, because at
-* ss, -40 C its two thresholds add up to nearly VDDP and it switches about 170 ps after RBL crosses
-* VDDP/2. The pull-up is off while its enable is low, and RBL is released to ground once STOP has
-* risen, so the detector draws current only from WLEN rise to shortly after the trip. The same
-* output closes the wordlines through STOP.
-xdeta_n DETA RBL VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.958 as=1.958 pd=14.08 ps=14.08  $ 5:4 to xdeta_p, as the first cut's trip
-xdeta_p DETA ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ raises eight inverters, the STOP gate and 48 um of wire; 1.5 times the first cut, because every picosecond from the trip to SAE adds to the split in both speeds alike and so narrows the safe split over the fast one (split bench)
+* DETECTOR
+* Ratioed: the pull-up is fully on during a read, so DETA rises quickly once RBL has fallen far
+* enough that the nfet can no longer hold it. A CMOS inverter would not do, because at ss, -40 C its
+* two thresholds add up to nearly VDDP and it switches about 170 ps after RBL crosses VDDP/2. DETA
+* drives one inverter, so the detector stays small and so does the current of its fight.
+xdeta_n DETA RBL VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=8.38 ps=8.38  $ 5:4 to xdeta_p, as the first cut's trip
+xdeta_p DETA ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ raises DETB's inverter alone
+xdeta_hold DETA DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA high once the pull-up is off at the wordline close; the precharged RBL overpowers it
 xdeta_keep DETA WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA low in writes while RBL is low
+xdetb_n DETB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the timed edge is the fall; drives four SAE groups, the STOP gate and 48 um of wire
+xdetb_p DETB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ only resets the groups
 
 * RBL RELEASE
-* Once STOP has risen RBL is pulled to ground, so the detector nfets turn off and neither detector
-* draws current for the rest of the access. It also holds STOP on a write until WLEN falls.
-xrbl_dis RBL STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ RBL to ground before the cycle closes
+* Once STOP has risen RBL is pulled to ground, so the detector nfet turns off and the detector draws
+* no current for the rest of the access.
+xrbl_dis RBL STOP rbl_dis_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ RBL to ground before the cycle closes
+xrbl_dis_en rbl_dis_s WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ lets go as WLEN falls, so the RBL precharge never fights it
 
 * WRITE TIMER
 * Two copies of the bit cell, each written through a copy of the access device and the write
@@ -76,25 +73,28 @@ xw2b_pd W2B W2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xw2b_pu W2B W2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xw1b_pu
 xw2_rst W2B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1_rst
 
-* STOP BUFFER
-xstopb_p0 STOPB DETA stopb_s VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=3.29  $ STOPB rise is not timed
-xstopb_p1 stopb_s W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=3.29 ps=3.58  $ STOPB rise is not timed
-xstopb_n0 STOPB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a read; four times the first cut, since the bitline goes on falling until the wordline closes
-xstopb_n1 STOPB W2B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a write from the write timer
-xstop_n STOP STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives 18 wordline driver inputs and the done stage
-xstop_p STOP STOPB VDDP VDDP sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ as xstop_n
+* STOP
+* STOP = NAND(DETB, WDONEB) rises one stage after DETB falls on a read, or after the write timer
+* fires on a write, and holds until the cycle closes.
+xwdoneb_n WDONEB W2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps the STOP gate off the timer's cell node
+xwdoneb_p WDONEB W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xwdoneb_n
+xstop_pa STOP DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ drives 18 wordline rows and the done stage
+xstop_pb STOP WDONEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a write; not speed-critical
+xstop_na STOP DETB stop_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ STOP fall is not timed
+xstop_nb stop_s WDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xstop_na
 
 * LOCAL SAE DRIVERS
 * Four groups along the SA row, each beside its four SAs, so the last stage has no long wire.
-xgroup0 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
-xgroup1 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
-xgroup2 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
-xgroup3 DETA WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup0 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup1 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup2 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
+xgroup3 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
 
 * WIRE ESTIMATES
-cwire_deta DETA VSS 10f  $ 48 um along the SA row
+cwire_detb DETB VSS 10f  $ 48 um along the SA row
 cwire_sae SAE VSS 10f  $ 48 um along the SA row
 cwire_saet SAET VSS 10f  $ 48 um along the SA row
 cwire_iso ISO VSS 10f  $ 48 um along the SA row
+cwire_deta DETA VSS 1f  $ 5 um to its inverter
 
 .ends

@@ -7,30 +7,35 @@ import macro
 import stimulus
 import waveform
 
-# Ammeters of benches/charge.sp: the probe of each block's supply feed, and the name it is printed under.
-# The header's feed (pwr) carries every VDDP block, so its own share is what is left once they are taken out.
+# Each meter of benches/charge.sp is a small resistor in a block's supply feed, read as the voltage
+# across it, because 0 V sources in every feed kept ngspice from finding the operating point.
+METER_OHMS = 0.1
+
+# The meter of each block, the name it is printed under, and its domain. The header's feed (pwr)
+# carries every VDDP block, so its own share is what is left once they are taken out.
 BLOCKS = [
-    ("i(v.xmacro.vq_xctlbuf_vddp)", "ctlbuf", "VDDP"),
-    ("i(v.xmacro.vq_xdec_vddp)", "rowdec", "VDDP"),
-    ("i(v.xmacro.vq_xwl_vddp)", "wldrv", "VDDP"),
-    ("i(v.xmacro.vq_xpre_vddp)", "precharge", "VDDP"),
-    ("i(v.xmacro.vq_xwdrv_vddp)", "wdrv", "VDDP"),
-    ("i(v.xmacro.xcore.vq_xreplica_vddp)", "replica", "VDDP"),
-    ("i(v.xmacro.xcore.vq_xsaedrv_vddp)", "saedrv", "VDDP"),
-    ("i(v.xmacro.xcore.vq_xsa_vddp)", "sa", "VDDP"),
-    ("i(v.xmacro.vq_xarray_vdd)", "array", "VDD"),
-    ("i(v.xmacro.xcore.vq_xreplica_vdd)", "replica_cells", "VDD"),
-    ("i(v.xmacro.vq_xout_vdd)", "outlatch", "VDD"),
-    ("i(v.xmacro.vq_xdone_vdd)", "done", "VDD"),
+    ("v(xmacro.vddp,xmacro.vddp_xctlbuf)", "ctlbuf", "VDDP"),
+    ("v(xmacro.vddp,xmacro.vddp_xdec)", "rowdec", "VDDP"),
+    ("v(xmacro.vddp,xmacro.vddp_xwl)", "wldrv", "VDDP"),
+    ("v(xmacro.vddp,xmacro.vddp_xpre)", "precharge", "VDDP"),
+    ("v(xmacro.vddp,xmacro.vddp_xwdrv)", "wdrv", "VDDP"),
+    ("v(xmacro.vddp_xcore,xmacro.xcore.vddp_xreplica)", "replica", "VDDP"),
+    ("v(xmacro.vddp_xcore,xmacro.xcore.vddp_xsaedrv)", "saedrv", "VDDP"),
+    ("v(xmacro.vddp_xcore,xmacro.xcore.vddp_xsa)", "sa", "VDDP"),
+    ("v(vdd,xmacro.vdd_xarray)", "array", "VDD"),
+    ("v(xmacro.vdd_xcore,xmacro.xcore.vdd_xreplica)", "replica_cells", "VDD"),
+    ("v(vdd,xmacro.vdd_xout)", "outlatch", "VDD"),
+    ("v(vdd,xmacro.vdd_xdone)", "done", "VDD"),
 ]
-HEADER = "i(v.xmacro.vq_xpwr_vdd)"
-CONTROLLER = "i(v.xmacro.vq_xctrl_vddc)"
+HEADER = "v(vdd,xmacro.vdd_xpwr)"
+CONTROLLER = "i(vddc)"
 TOTAL = "i(vdd)"
 
 
 def charge(waves, probe, start, stop):
-    """Charge in C drawn through the probe over [start, stop]."""
-    return waveform.average(waves.time, waves[probe], start, stop) * (stop - start)
+    """Charge in C drawn through the probe over [start, stop]; a meter's voltage is turned into current."""
+    scale = 1 / METER_OHMS if probe.startswith("v(") else 1
+    return waveform.average(waves.time, waves[probe], start, stop) * (stop - start) * scale
 
 
 def per_cycle(waves, schedule, probe):
@@ -69,7 +74,7 @@ def main():
     for label, value in zip(("write", "read"), per_cycle(waves, schedule, TOTAL)):
         waveform.emit(f"q_vdd_{label}_pc", -value * 1e12)
     for label, value in zip(("write", "read"), per_cycle(waves, schedule, CONTROLLER)):
-        waveform.emit(f"q_controller_{label}_pc", value * 1e12)
+        waveform.emit(f"q_controller_{label}_pc", -value * 1e12)
 
 
 if __name__ == "__main__":
