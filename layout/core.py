@@ -714,25 +714,27 @@ def draw(path):
     label(top, "met2", "VDD", left - 1.2, strips[1])
 
     # MIM capacitors over the replica cells, on one VSS bottom plate
-    order = [("RWLF", capacitors["RWLF"]), ("RWL", capacitors["RWL"]), ("RBL", capacitors["RBL"])]
+    order = [net for net in ("RWLF", "RWL", "RBL") if net in capacitors]
     x, plate_bottom = left - 0.2, strips[0] + 0.3
     caps = {}
-    for net, (width, length) in order:
+    for net in order:
+        width, length = capacitors[net]
         mim(top, x, plate_bottom + 0.14, width, length)
         caps[net] = (x, plate_bottom + 0.14, width, length)
         x += width + 0.84
     plate_right = x - 0.84 + 0.14
-    plate_top = plate_bottom + 0.28 + max(size[1] for _, size in order)
+    plate_top = plate_bottom + 0.28 + max(capacitors[net][1] for net in order)
     rect(top, "met3", left - 0.9, plate_bottom, plate_right, plate_top)
     via2(top, left - 0.6, plate_bottom + 1.0)
 
-    # RWLF port on the first strip's wordline, with its capacitor
+    # RWLF port on the first strip's wordline
     hwire(top, "met1", 1.0, left + 0.4, strips[0] - 0.3)
     label(top, "met1", "RWLF", 1.2, strips[0] - 0.3)
-    x, y, width, length = caps["RWLF"]
-    hwire(top, "met4", 1.3, x + 0.5, y + length / 2, 0.6)
-    vwire(top, "met4", 1.5, strips[0] - 0.5, y + length / 2 + 0.3, 0.6)
-    stack(top, 1.5, strips[0] - 0.3, 1, 4)
+    if "RWLF" in caps:
+        x, y, width, length = caps["RWLF"]
+        hwire(top, "met4", 1.3, x + 0.5, y + length / 2, 0.6)
+        vwire(top, "met4", 1.5, strips[0] - 0.5, y + length / 2 + 0.3, 0.6)
+        stack(top, 1.5, strips[0] - 0.3, 1, 4)
 
     # LOGIC BLOCK
     sa, geometry = sense_amplifier()
@@ -742,8 +744,7 @@ def draw(path):
     # RBL and DETA devices first, next to the bus, then the SAE groups, then the rest, so that
     # the nets of the sense-enable path have the shortest tracks
     def rank(device):
-        nets = device[2:5]
-        return 0 if "RBL" in nets or "DETA" in nets[:1] else 1 if "_x" in device[0] else 2
+        return 0 if {"RBL", "DETA", "DETB"} & set(device[2:5]) else 1 if "_x" in device[0] else 2
     devices.sort(key=rank)
     tiers, current, lengths = [], [], {"n": 0, "p": 0}
     for d in devices:
@@ -761,8 +762,8 @@ def draw(path):
             for net in d[2:5]:
                 seen.setdefault(net, set()).add(k)
     external = {net for net, where in seen.items() if len(where) > 1}
-    external |= {"RBL", "RWL", "WLEN", "WE", "STOP", "DETA", "SAE", "SAET", "ISO", "VSS", "VDDP"} & set(seen)
-    front = ["RWL", "RBL", "WLEN", "WE", "STOP", "DETA", "SAE"]
+    external |= {"RBL", "RWL", "WLEN", "WE", "STOP", "DETA", "DETB", "SAE", "SAET", "ISO", "VSS", "VDDP"} & set(seen)
+    front = ["RWL", "RBL", "WLEN", "WE", "STOP", "DETA", "DETB", "SAE"]
     back = ["VSS", "VDDP", "SAET", "ISO"]
     # The SA nets take the columns next to the SA row, so their rails cross no other net's vias.
     columns = [n for n in front if n in external] + sorted(external - set(front) - set(back)) + back
@@ -805,16 +806,17 @@ def draw(path):
     x, y, width, length = caps["RBL"]
     hwire(top, "met4", x + width - 0.5, bus["RBL"] + 0.3, y + length / 2, 0.6)
     via3(top, bus["RBL"], y + length / 2)
-    x, y, width, length = caps["RWL"]
-    vwire(top, "met4", x + width / 2, y + length - 0.5, plate_top + 0.8, 0.6)
-    hwire(top, "met4", x + width / 2 - 0.3, bus["RWL"] + 0.3, plate_top + 0.8, 0.6)
-    via3(top, bus["RWL"], plate_top + 0.8)
+    if "RWL" in caps:
+        x, y, width, length = caps["RWL"]
+        vwire(top, "met4", x + width / 2, y + length - 0.5, plate_top + 0.8, 0.6)
+        hwire(top, "met4", x + width / 2 - 0.3, bus["RWL"] + 0.3, plate_top + 0.8, 0.6)
+        via3(top, bus["RWL"], plate_top + 0.8)
 
     # bus columns
     for net, x in bus.items():
         ys = list(tracks.get(net, []))
         ys += geometry["rails"].get(net, [])
-        ys += {"RBL": [strips[0] + 0.21, caps["RBL"][1] + caps["RBL"][3] / 2], "RWL": [strips[1] - 0.3, plate_top + 0.8],
+        ys += {"RBL": [strips[0] + 0.21, caps["RBL"][1] + caps["RBL"][3] / 2], "RWL": [strips[1] - 0.3] + [plate_top + 0.8] * ("RWL" in caps),
                "VSS": [strips[0] + tap_low]}.get(net, [])
         vwire(top, "met3", x, min(ys) - 0.2, max(ys) + 0.2, 0.4)
         label(top, "met3", net, x, max(ys))
