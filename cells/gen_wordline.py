@@ -42,7 +42,7 @@ def row(scale=1.0):
         fet("xgo_n0", "n", "GO", "STOP", "VSS", "VSS", width(GO_STOP_N),
             "turns xout_p off after xstop_n; small, as it loads STOP in every row"),
         fet("xgo_n1", "n", "GO", "CLAMP", "VSS", "VSS", width(GO_CLAMP_N),
-            "every WL below 0.1 V 0.43 ns after PD at ss (wldrv bench, schematic)"),
+            "every WL below 0.1 V 0.39 ns after PD at ss (wldrv bench, schematic)"),
         fet("xgo_n2", "n", "GO", "SELB", "VSS", "VSS", width(GATE_N), "settles while idle"),
     ]
 
@@ -52,15 +52,15 @@ def row(scale=1.0):
         (WLEN_P, "restores WLB at the cycle close"),
         (GO_P, "ends the fight with xstop_n"),
     ]
-    body += nand("xwlb", ["WLEN", "GO"], "WLB", "VDDP", width(NAND_N), pfets, "WLEN to WL 50% 176 ps at ss (wldrv bench, schematic)")
+    body += nand("xwlb", ["WLEN", "GO"], "WLB", "VDDP", width(NAND_N), pfets, "WLEN to WL 50% 169 ps at ss (wldrv bench, schematic)")
 
     body += ["", "* OUTPUT"]
     body += inverter("xout", "WLB", "WL", "VDDP", width(OUT_N), width(OUT_P),
-                     "WL rise 0.14 ns 10-90% into 16 cells and 10 fF at ss (wldrv bench, schematic)")
+                     "WL rise 0.13 ns 10-90% into 16 cells and 10 fF at ss (wldrv bench, schematic)")
     # STOP pulls the WL down in one stage and overpowers xout_p until GO and WLB turn it off. A STOP
     # pfet in series with xout_p would have to be as wide as xout_p, in every row on STOP.
     body.append(fet("xstop_n", "n", "WL", "STOP", "VSS", "VSS", width(STOP_N),
-                     "STOP to WL 50% 90 ps at ss, 9.0 fF of STOP load a row (wldrv bench, schematic)"))
+                     "STOP to WL 50% 90 ps at ss, 8.2 fF of STOP load a row (wldrv bench, schematic)"))
     body.append(fet("xclamp", "n", "WL", "CLAMP", "VSS", "VSS", width(CLAMP_N), "holds WL low while VDDP is off, helps xgo_n1 at PD"))
     return body
 

@@ -77,7 +77,7 @@ xpg_n1 PGOOD HG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * CLAMP = NAND(PDB, HGB)
 xhgb_p HGB HG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ switches early in HG's fall, so the clamps release before PGOOD rises; off in PD, so l=0.18
 xhgb_n HGB HG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 18 clamps, 18 GO gates and 60 um of wire; every WL below 0.1 V 0.43 ns after PD at ss (wldrv bench, schematic)
+xclamp_p0 CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 18 clamps, 18 GO gates and 60 um of wire; every WL below 0.1 V 0.39 ns after PD at ss (wldrv bench, schematic)
 xclamp_p1 CLAMP HGB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches xclamp_p0
 xclamp_n0 CLAMP PDB clamp_s VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=0.87 pd=12.58 ps=12.29  $ release only
 xclamp_n1 clamp_s HGB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=12.29 ps=12.58  $ release only
