@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all signoff build test stimulus plots clean
+.PHONY: all signoff build test stimulus plots charge crossings clean
 
 all: signoff
 
@@ -44,6 +44,7 @@ stimulus:
 	$(PYTHON) meas/stimulus.py benches/stim
 	$(PYTHON) tests/cases/make_macro_cases.py
 	$(PYTHON) tests/cases/make_sense_cases.py
+	$(PYTHON) tests/cases/make_split_cases.py
 	$(PYTHON) tests/cases/snm_make_cases.py
 
 # The datasheet's plots, from the run folders of these signoff sim runs.
@@ -53,6 +54,18 @@ plots: build
 	signoff sim signoff/haust.toml snm --corner ff --at vdd=1.62
 	signoff sim signoff/haust.toml wake --corner ss
 	$(PYTHON) doc/plots.py
+
+# Charge per block per write and per read at tt, from the ammeter copy of the avgcur bench.
+charge: build
+	$(PYTHON) benches/charge_deck.py benches/charge.sp
+	signoff sim signoff/haust.toml charge --corner tt --at spd=1 --out build/signoff/charge
+
+# Each block's shortest bench at the crossings of the specification's ranges (crossings/haust.toml),
+# once, outside CI; the log goes to build/crossings.log and the results to doc/crossings.md.
+CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+crossings: build
+	signoff sim crossings/haust.toml snm wmargin offset wldrv outlatch pwr ctrlwake --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings_blocks 2>&1 | tee build/crossings.log
+	signoff sim crossings/haust.toml split access --corner $(CROSSINGS) --samples 0 --at spd=1 -j $(JOBS) --out build/signoff/crossings_macro 2>&1 | tee -a build/crossings.log
 
 clean:
 	rm -rf build
