@@ -12,6 +12,32 @@ vddp VDDP 0 {vdd}
 vspd SPD_host 0 {vdd}
 rspd SPD_host SPD 100
 
+* INPUT WIRES
+cin_clk CLK 0 2f
+cin_pd PD 0 2f
+cin_a0 A0 0 2f
+cin_a1 A1 0 2f
+cin_a2 A2 0 2f
+cin_a3 A3 0 2f
+cin_we WE 0 2f
+cin_spd SPD 0 2f
+cin_d0 D0 0 2f
+cin_d1 D1 0 2f
+cin_d2 D2 0 2f
+cin_d3 D3 0 2f
+cin_d4 D4 0 2f
+cin_d5 D5 0 2f
+cin_d6 D6 0 2f
+cin_d7 D7 0 2f
+cin_d8 D8 0 2f
+cin_d9 D9 0 2f
+cin_d10 D10 0 2f
+cin_d11 D11 0 2f
+cin_d12 D12 0 2f
+cin_d13 D13 0 2f
+cin_d14 D14 0 2f
+cin_d15 D15 0 2f
+
 * CONTROLLER
 xctrl CLK PD A0 A1 A2 A3 WE SPD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE_EV PGOOD WLEN_CTRL AL0_CTRL AL1_CTRL AL2_CTRL AL3_CTRL WEL_CTRL FAST_CTRL DL0_CTRL DL1_CTRL DL2_CTRL DL3_CTRL DL4_CTRL DL5_CTRL DL6_CTRL DL7_CTRL DL8_CTRL DL9_CTRL DL10_CTRL DL11_CTRL DL12_CTRL DL13_CTRL DL14_CTRL DL15_CTRL READY VDDC 0 haust_ctrl
 xctlbuf WLEN_CTRL AL0_CTRL AL1_CTRL AL2_CTRL AL3_CTRL WEL_CTRL FAST_CTRL DL0_CTRL DL1_CTRL DL2_CTRL DL3_CTRL DL4_CTRL DL5_CTRL DL6_CTRL DL7_CTRL DL8_CTRL DL9_CTRL DL10_CTRL DL11_CTRL DL12_CTRL DL13_CTRL DL14_CTRL DL15_CTRL WLEN AL0 AL1 AL2 AL3 WEL FAST DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDDP 0 haust_ctlbuf
@@ -57,6 +83,9 @@ xmodel2 MODEL1 0 0 VDD VDD DONE_EV sky130_fd_sc_hd__buf_2
 cdone_ev DONE_EV 0 8f
 
 .save v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.woken) v(xctrl.low_seen)
+* Gear integration: with the default trapezoidal rule ngspice stopped with a time step too small at
+* a CLK edge in some wake-ups at ff, -40 C.
+.option method=gear
 .tran 0.02n {t_stop}
 
 .control
