@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second review of the plan added cases 11 to 15. Each row gives
+requirements and the plan alone. A second review of the plan added cases 11 to 15. The first cut
+was then reviewed as built (R16 to R26), and the changed plan once more (R27 to R31). Each row gives
 the failing case, its severity, the fix taken into the design, and the run here that covers it.
 Rows whose bench is not built yet say which bench will cover them.
 
@@ -21,14 +22,14 @@ Rows whose bench is not built yet say which bench will cover them.
      - serious
      - Corners follow the parameter files: sf is taken at 1.62 V and 85 C (read stability), fs at
        1.62 V and -40 C (writes). The cell and write driver are sized for a write at fs cold.
-     - checker rows ``function`` and ``function_reads`` at fs and sf; the write-margin bench with
-       mismatch is not built yet.
+     - checker rows ``function`` and ``function_reads`` at fs and sf; wmargin bench, row
+       ``write_margin`` (20 mismatch samples at fs and ss).
    * - R2
      - With a 16-row bitline the sense-enable driver's delay, not the replica, sets the split, and SPD
        moves the split by 1.2x instead of 2x.
      - serious
-     - Two local driver stages after the RBL detector, and C_RBL/C_BL raised until the replica term
-       dominates.
+     - Two local driver stages after the RBL detector, and a read current low enough (1.2 um access
+       devices) that the replica term dominates with a moderate C_RBL.
      - split bench, which prints both terms; row ``split_terms``.
    * - R3
      - A flip-flop clock-to-Q on the CLK to WLEN path takes about 1.4 ns at ss, three times its budget.
@@ -115,6 +116,107 @@ Rows whose bench is not built yet say which bench will cover them.
    * - 15
      - The split limit is met on driver delay alone, without the replica ratio.
      - serious
-     - C_RBL/C_BL raised to about 8, and the ratio of the replica term to the driver term is a row of
-       its own.
+     - The ratio of the replica term to the driver term is a row of its own, measured at the
+       detector's switching point; a low read current keeps it above 2 with a small C_RBL.
      - split bench, row ``split_terms`` (at least 2 at every corner).
+   * - R16
+     - The first CLK after PD is lost when it rises 0.2 to 0.55 ns after PGOOD at ss, and DONE rises
+       with the old word in Q.
+     - serious
+     - The start flop takes the first edge after PD from a state (``woken``) that does not depend on
+       PGOOD; only WLEN waits for PGOOD. Note 'First CLK after PD lost near the PGOOD rise'.
+     - ctrlwake bench, first CLK swept from 1 ns before to 1 ns after PGOOD in 41 wake-ups at ss -40
+       C, ss 85 C and ff (rows ``ctrl_lost_edges``, ``ctrl_done_glitches``); wake bench with six
+       first-CLK times (row ``wake_errors``).
+   * - R17
+     - DONE drops for 0.51 ns at ss at each CLK fall that follows an access ended with CLK high.
+     - serious
+     - READY comes from state alone (``idle & !start``). Note 'DONE glitch at the CLK fall after an
+       access'.
+     - DONE edges counted in every checker run (row ``done_glitches``); duty bench with CLK high 1
+       ns and 9 ns at tt and ss (rows ``duty_errors``, ``duty_glitches``, ``duty_reads``).
+   * - R18
+     - The read swing is set by the rail, not by C_RBL/C_BL, so SPD moves the split by 1.06 to 1.23
+       times.
+     - serious
+     - Access devices 1.2 um long, C_RBL cut with the read current, detector output closes the
+       wordlines. The safe split is now 1.45 to 1.50 times the fast one, still short of 1.6. Note
+       'Read split and SPD'.
+     - split bench, reads fast then safe in one run (rows ``safe_over_fast``, ``swing_over_split``;
+       both listed as unmet).
+   * - R19
+     - The controller's outputs charge the macro's loads from VDDC, so the average current leaves
+       them out.
+     - serious
+     - The outputs enter the macro through buffers on VDDP (haust_ctlbuf).
+     - avgcur bench (row ``avg_current``); the charge bench prints the buffers' share.
+   * - R20
+     - A wordline clamp cannot hold a wordline whose driver is on.
+     - serious
+     - CLAMP gates each driver row's select (GO = NOR3(STOP, CLAMP, SELB)).
+     - wldrv bench with PD through the power block (row ``wl_clamp_ns`` at ss and ff) and the
+       planted fault of one ungated row.
+   * - R21
+     - The controller is simulated without junction areas.
+     - minor
+     - flow/ctrl_netlist.py writes ad, as, pd and ps on the kit cells' transistors.
+     - every bench that includes the controller's netlist.
+   * - R22
+     - split_terms was measured at RBL = VDD/2, not where the detector switches.
+     - minor
+     - The split bench saves DETA and takes the replica term at DETA 50%.
+     - split bench (row ``split_terms``).
+   * - R23
+     - Sizing comments cite runs that are not in the repository, and some disagree with the macro.
+     - minor
+     - Block benches for the wordline drivers, output latches, power block and column write;
+       comments name them.
+     - wldrv, outlatch, pwr and wmargin benches run by ``signoff sim``.
+   * - R24
+     - Latches start from the operating point.
+     - minor
+     - Every whole-macro bench starts the controller's latches, the Q latches and the array from
+       .ic.
+     - benches/stim/state.inc, included by benches/macro.inc.
+   * - R25
+     - The measurement code accepts repeated time stamps and a truncated record.
+     - minor
+     - waveform.load refuses time that is not strictly increasing and records cut short; every
+       script ends a failed measurement with a one-line error.
+     - pytest cases for each script.
+   * - R26
+     - Seven whole-macro runs at once hold about 19 GB.
+     - minor
+     - The number of runs at once follows the free memory as well as the cores.
+     - CI run recorded in the README.
+   * - R27
+     - The charge table had targets without mechanisms, and the buffered controller loads add
+       charge.
+     - serious
+     - Charge measured per block by the ammeter copy of the avgcur bench; attempts recorded in the
+       note 'Average current over its limit'. The row is still missed.
+     - charge bench (``make charge``); row ``avg_current``.
+   * - R28
+     - A lower read current or a smaller C_RBL shortens the write wordline when the read replica
+       times writes.
+     - serious
+     - Writes are closed by a write timer of two bit-cell copies, not by the replica.
+     - wmargin bench, row ``write_margin`` (pulse over write time at least 2 in 20 samples at fs and
+       ss).
+   * - R29
+     - A read wordline underdrive cuts the current by a different factor at each corner.
+     - serious
+     - No underdrive: the read current is cut by the access devices' length, which scales alike at
+       every corner.
+     - split bench at the five corners (rows ``split_terms``, ``split_fast``).
+   * - R30
+     - DONE could rise before the cycle has closed.
+     - serious
+     - READY waits for the done event to fall (RBL above the trip, SAE low, bitlines restored).
+     - handshake bench (rows ``handshake_tt``, ``handshake_reads``); duty bench.
+   * - R31
+     - A first CLK within picoseconds of power-good races the wake-up DONE.
+     - serious
+     - The host gives a first CLK after every PD; the controller captures it whatever PGOOD does and
+       starts on PGOOD; DONE stays low until that access completes.
+     - ctrlwake bench (rows ``ctrl_lost_edges``, ``ctrl_done_glitches``).
