@@ -37,7 +37,7 @@ vvddp_meter VDDP VDDP_LOAD 0
 * The blocks of haust.spice on VDDP, idle: the controller holds its outputs low in PD. The array
 * stays on VDD, so only its side of each bitline is kept, 11 fF: the 8 fF wire of haust_array and
 * 16 access drains of about 0.2 fF. The charge that they draw in the wake-up, over VDD, is printed
-* as vddp_load_pf (1.1 to 1.4 pF over the corners).
+* as vddp_load_pf (1.1 to 1.3 pF over the corners).
 vctrl CTRL_LOW_SRC 0 0
 rctrl CTRL_LOW_SRC CTRL_LOW 100
 vwlen_ctrl WLEN_CTRL_SRC 0 pwl(0 0 {t_write} 0 {t_write+100p} {vdd} {t_write+2n} {vdd} {t_write+2.1n} 0)

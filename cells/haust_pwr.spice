@@ -29,14 +29,14 @@ xhead14 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.
 * limit the step that closes the last few percent.
 xhg_p0 HG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turns the header off at PD
 xhg_p1 HG GOOD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xhg_p0
-xhg_n0 HG PDB hg_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ slow on purpose: the header step sets the peak VDD current, 1.59 mA at ff, and PGOOD waits for it, 6.68 ns after PD at ss 85 C (pwr bench, schematic)
-xhg_n1 hg_s GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ slow on purpose: the header step sets the peak VDD current, 1.59 mA at ff, and PGOOD waits for it, 6.68 ns after PD at ss 85 C (pwr bench, schematic)
+xhg_n0 HG PDB hg_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ slow on purpose: the header step sets the peak VDD current, 1.58 mA at ff, and PGOOD waits for it, 6.59 ns after PD at ss 85 C (pwr bench, schematic)
+xhg_n1 hg_s GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ slow on purpose: the header step sets the peak VDD current, 1.58 mA at ff, and PGOOD waits for it, 6.59 ns after PD at ss 85 C (pwr bench, schematic)
 
 * RAMP HEADER
 * A pfet mirror copies four times the current of a long nfet into VDDP, so the ramp current follows the
 * nfet and not the pfet, whose current spreads more over the corners.
-xramp VDDP RG VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ peak VDD current 0.76 mA at ss 85 C and 1.59 mA at ff with the header step (pwr bench, schematic)
-xramp_ref RG RG VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ peak VDD current 0.76 mA at ss 85 C and 1.59 mA at ff with the header step (pwr bench, schematic)
+xramp VDDP RG VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.18 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ peak VDD current 0.76 mA at ss 85 C and 1.58 mA at ff with the header step (pwr bench, schematic)
+xramp_ref RG RG VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ peak VDD current 0.76 mA at ss 85 C and 1.58 mA at ff with the header step (pwr bench, schematic)
 xramp_bias RG RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ l=1 narrows the spread of the ramp current over the corners
 xramp_off RG RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns the mirror off
 
@@ -47,12 +47,12 @@ xramp_n0 RAMP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xramp_n1 RAMP GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum useful
 
 * DECOUPLING
-* No MIM on VDDP. The periphery's own junctions and gates, 1.1 to 1.4 pF, take the edges of an
+* No MIM on VDDP. The periphery's own junctions and gates, 1.1 to 1.3 pF, take the edges of an
 * access, and a MIM would only slow the ramp, whose current the inrush bound caps. A write's restore
-* droops VDDP by 3.2% at ss, -40 C (pwr bench, schematic).
+* droops VDDP by at most 2.6%, at ff (pwr bench, schematic).
 
 * DISCHARGE
-xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDDP below 0.1 V 4.86 ns after PD at ss 85 C, 3.28 ns at ff (pwr bench, schematic)
+xdis VDDP PDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDDP below 0.1 V 4.73 ns after PD at ss 85 C, 3.19 ns at ff (pwr bench, schematic)
 
 * POWER-GOOD DETECTOR
 * Schmitt trigger on VDDP. The footer cuts the input stage in PD, when VDDP crosses mid-rail on its way down.
