@@ -8,11 +8,14 @@ ss, against 0.10 ns, because each stage costs 70 to 80 ps at ss, -40 C.
 
 Two one-stage rows were tried in the same bench at ss:
 
-| Row | STOP to WL 50% | STOP load a row |
-|---|---|---|
-| three stages (first cut's order) | 206 ps | 2.2 fF |
-| NOR output, STOP pfet in series with the output pfet | about 90 ps, 190 ps WL rise | 7.4 fF with the first cut's cell, about four times that with the new one |
-| STOP nfet on the WL, GO and WLB turn the output pfet off after it | 90 ps | 8.2 fF |
+| Row | Cell | STOP to WL 50% | STOP load a row |
+|---|---|---|---|
+| three stages (first cut's order) | 1.2 um access | 206 ps | 2.2 fF |
+| NOR output, STOP pfet in series with the output pfet | first cut's 0.15 um access | 91 ps | 7.4 fF |
+| STOP nfet on the WL, GO and WLB turn the output pfet off after it | 1.2 um access | 90 ps | 8.2 fF |
+
+The NOR output was not carried over to the new cell, since both of its series pfets would have
+had to grow with the WL load, and STOP drives one of them in every row.
 
 The last one is in haust_wlrow. STOP's nfet overpowers the output pfet for the two stages that GO
 and WLB take to turn it off. The STOP net now carries about 150 fF from 18 rows, against about
