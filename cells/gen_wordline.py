@@ -60,7 +60,7 @@ def row(scale=1.0):
     # STOP pulls the WL down in one stage and overpowers xout_p until GO and WLB turn it off. A STOP
     # pfet in series with xout_p would have to be as wide as xout_p, in every row on STOP.
     body.append(fet("xstop_n", "n", "WL", "STOP", "VSS", "VSS", width(STOP_N),
-                     "STOP to WL 50% 90 ps at ss, 8.2 fF of STOP load a row (wldrv bench, schematic)"))
+                     "STOP to WL 50% 90 ps at ss; the 18 rows load STOP with 148 fF (wldrv bench, schematic)"))
     body.append(fet("xclamp", "n", "WL", "CLAMP", "VSS", "VSS", width(CLAMP_N), "holds WL low while VDDP is off, helps xgo_n1 at PD"))
     return body
 

@@ -12,7 +12,6 @@ ROWS = [f"v(wl{row})" for row in range(16)]
 SELECTED = "v(wl0)"
 REPLICAS = ["v(rwl)", "v(rwlf)"]
 COLUMNS = ["v(wlen)", "v(stop)", "v(pd)", "i(vstop_meter)"] + ROWS + REPLICAS
-STOP_INPUTS = 18       # wordline driver rows on STOP
 STOP_WIRE_FF = 10      # cwire_stop in the deck
 
 
@@ -80,8 +79,8 @@ def main():
     waveform.emit("wlen_to_rwl_ps", max(figure[0] for figure in replicas) * 1e12)
     waveform.emit("rwl_rise_ns", max(figure[1] for figure in replicas) * 1e9)
     waveform.emit("stop_to_rwl_ps", max(figure[2] for figure in replicas) * 1e12)
-    # The done stage's two minimum gates stay in the share of each row, about 0.1 fF.
-    waveform.emit("stop_row_ff", (net - STOP_WIRE_FF) / STOP_INPUTS)
+    # The done stage's two minimum gates stay in, about 1.5 fF.
+    waveform.emit("stop_rows_ff", net - STOP_WIRE_FF)
     waveform.emit("wl_clamp_ns", clamp(waves, vdd) * 1e9)
 
 

@@ -29,7 +29,7 @@ def test_known_delays_and_the_worst_replica_in_either_order(case, tmp_path, monk
     assert figures["wlen_to_rwl_ps"] == pytest.approx(250, abs=0.01)
     assert figures["rwl_rise_ns"] == pytest.approx(0.16, abs=1e-5)
     assert figures["stop_to_rwl_ps"] == pytest.approx(120, abs=0.01)
-    assert figures["stop_row_ff"] == pytest.approx((100 / 1.8 - 10) / 18, abs=1e-3)
+    assert figures["stop_rows_ff"] == pytest.approx(100 / 1.8 - 10, abs=1e-3)
     assert figures["wl_clamp_ns"] == pytest.approx(0.42, abs=1e-5)
 
 

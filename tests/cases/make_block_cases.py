@@ -33,8 +33,8 @@ def write(name, signals, end, cut=None):
 # WLEN rises through 50% at 0.55 ns and STOP at 1.55 ns. WL0 crosses 50% 200 ps after WLEN, rises
 # 10-90% in 80 ps and falls 100 ps after STOP. RWL: 220 ps, 0.08 ns, 120 ps. RWLF: 250 ps, 0.16 ns,
 # 100 ps. So the worst replica figures come from different wordlines: 250 ps, 0.16 ns and 120 ps.
-# The STOP meter carries a triangle of 100 fC, which is 55.56 fF at 1.8 V, or (55.56 - 10) / 18 =
-# 2.531 fF a row. PD rises through 50% at 4.05 ns and WL5 passes 0.1 V last, at 4.47 ns: 0.42 ns.
+# The STOP meter carries a triangle of 100 fC, which is 55.56 fF at 1.8 V, or 45.56 fF without the
+# 10 fF wire. PD rises through 50% at 4.05 ns and WL5 passes 0.1 V last, at 4.47 ns: 0.42 ns.
 
 NS = 1e-9
 WLDRV_END = 16 * NS

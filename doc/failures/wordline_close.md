@@ -12,7 +12,7 @@ Two one-stage rows were tried in the same bench at ss:
 |---|---|---|---|
 | three stages (first cut's order) | 1.2 um access | 206 ps | 2.2 fF |
 | NOR output, STOP pfet in series with the output pfet | first cut's 0.15 um access | 91 ps | 7.4 fF |
-| STOP nfet on the WL, GO and WLB turn the output pfet off after it | 1.2 um access | 90 ps | 8.2 fF |
+| STOP nfet on the WL, GO and WLB turn the output pfet off after it | 1.2 um access | 90 ps | 8.2 fF (148 fF for all 18 rows) |
 
 The NOR output was not carried over to the new cell, since both of its series pfets would have
 had to grow with the WL load, and STOP drives one of them in every row.
