@@ -154,7 +154,7 @@ def one_line_error(stderr, bench):
     return stderr.startswith(f"{bench}: ") and len(stderr.strip().splitlines()) == 1
 
 
-@pytest.mark.parametrize("script, bench, case", SCRIPTS)
+@pytest.mark.parametrize("script, bench, case", SCRIPTS + [("decode.py", "decode", None)])
 def test_missing_record_fails(tmp_path, script, bench, case):
     code, figures, stderr = run(script, bench, None, tmp_path)
     assert code != 0 and not figures

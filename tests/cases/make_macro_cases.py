@@ -89,7 +89,9 @@ def record(schedule, bit_delay, extra=None, faults=(), steps=(), wlen_delay=lamb
     lines = [" ".join(["time"] + [name for name, _ in columns] + list(extra))]
     for time in times:
         values = [signal.at(time) * VDD for _, signal in columns] + [function(time) for function in extra.values()]
-        lines.append(" ".join(f"{value:.7g}" for value in [time] + values))
+        stamp = f"{time:.12g}"
+        if stamp != lines[-1].split()[0]:
+            lines.append(" ".join([stamp] + [f"{value:.7g}" for value in values]))
     return "\n".join(lines) + "\n"
 
 
@@ -124,7 +126,9 @@ def handshake(flip_read=None):
     times = sorted({point[0] for _, signal in columns for point in signal.points} | {stimulus.HANDSHAKE_STOP})
     lines = [" ".join(["time"] + [name for name, _ in columns])]
     for moment in times:
-        lines.append(" ".join(f"{value:.7g}" for value in [moment] + [signal.at(moment) * VDD for _, signal in columns]))
+        stamp = f"{moment:.12g}"
+        if stamp != lines[-1].split()[0]:
+            lines.append(" ".join([stamp] + [f"{signal.at(moment) * VDD:.7g}" for _, signal in columns]))
     return "\n".join(lines) + "\n"
 
 
@@ -161,7 +165,9 @@ def ctrl_record(faults=()):
     times = sorted({point[0] for _, signal in columns for point in signal.points} | {schedule.stop})
     lines = [" ".join(["time"] + [name for name, _ in columns])]
     for moment in times:
-        lines.append(" ".join(f"{value:.7g}" for value in [moment] + [signal.at(moment) * VDD for _, signal in columns]))
+        stamp = f"{moment:.12g}"
+        if stamp != lines[-1].split()[0]:
+            lines.append(" ".join([stamp] + [f"{signal.at(moment) * VDD:.7g}" for _, signal in columns]))
     return "\n".join(lines) + "\n"
 
 
