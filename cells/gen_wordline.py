@@ -20,10 +20,11 @@ GATE_P = 0.64
 CLAMP_N = 2.0
 
 
-# The replica wordlines carry 4 cells and their wire, 0.31 of a WL's 16 cells and wire, so their rows
-# are the same row at 0.31 of its widths (none below the minimum), and they rise and fall with the
-# WL without a load capacitor to make up the difference.
-REPLICA_SCALE = 0.31
+# The replica wordlines carry 4 cells and their wire, 0.31 of a WL's 16 cells and wire, and their rows
+# are the same row scaled down, with no load capacitor to make up the difference. At 0.31 of the
+# widths they lagged the WL by 47 ps at ss, since a row's minimum-width gates do not scale, so the
+# rows take 0.45 (wldrv bench, ss).
+REPLICA_SCALE = 0.45
 
 
 def row(scale=1.0):

@@ -43,7 +43,7 @@ xdeta_n DETA RBL VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 
 xdeta_p DETA ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ raises DETB's inverter alone
 xdeta_hold DETA DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA high once the pull-up is off at the wordline close; the precharged RBL overpowers it
 xdeta_keep DETA WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA low in writes while RBL is low
-xdetb_n DETB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the timed edge is the fall; drives four SAE groups, the STOP gate and 48 um of wire
+xdetb_n DETB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the timed edge is the fall; drives four SAE groups, the STOP gate and 48 um of wire
 xdetb_p DETB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ only resets the groups
 
 * RBL RELEASE
@@ -78,7 +78,7 @@ xw2_rst W2B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * fires on a write, and holds until the cycle closes.
 xwdoneb_n WDONEB W2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps the STOP gate off the timer's cell node
 xwdoneb_p WDONEB W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xwdoneb_n
-xstop_pa STOP DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ drives 18 wordline rows and the done stage
+xstop_pa STOP DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ drives 150 fF of wordline rows (wldrv bench, stop_rows_ff) and the done stage
 xstop_pb STOP WDONEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a write; not speed-critical
 xstop_na STOP DETB stop_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ STOP fall is not timed
 xstop_nb stop_s WDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xstop_na
