@@ -45,6 +45,8 @@ stimulus:
 	$(PYTHON) tests/cases/make_macro_cases.py
 	$(PYTHON) tests/cases/make_sense_cases.py
 	$(PYTHON) tests/cases/make_split_cases.py
+	$(PYTHON) tests/cases/make_block_cases.py
+	$(PYTHON) tests/cases/make_waveform_cases.py
 	$(PYTHON) tests/cases/snm_make_cases.py
 
 # The datasheet's plots, from the run folders of these signoff sim runs.
