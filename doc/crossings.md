@@ -1,0 +1,45 @@
+# Crossings of the operating ranges
+
+The sign-off corners pair slow transistors with cold and low supply, and fast ones with hot and high
+supply. The blocks' shortest benches were run once more at the crossings that those corners leave
+out, from `crossings/haust.toml` by `make crossings` (schematic, no mismatch). CI does not run them.
+
+| Corner | Transistors | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | typical |
+| ff_hot_low | ff | 1.62 V | 85 C | typical |
+| ss_rc_low | ss | 1.62 V | -40 C | low R and C |
+| ff_rc_high | ff | 1.98 V | 85 C | high R and C |
+
+## Results
+
+Runs of 2026-12-25, `signoff sim crossings/haust.toml`: split on the netlists of commit 8b4d77b,
+access and the block benches on those of 2d3cf65 (the blocks they hold have not changed since, but
+for the STOP gate, which the access run predates).
+
+| Bench | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | Row limit |
+|---|---|---|---|---|---|---|
+| snm | read SNM (mV) | 514 | 504 | 514 | 576 | at least 180 |
+| wmargin | pulse over write time | 6.49 | 4.34 | 6.49 | 3.21 | at least 2 |
+| wmargin | restore (ps) | 657 | 433 | 657 | 353 | |
+| offset | nominal offset (mV) | -0.06 | -0.06 | -0.06 | -0.06 | |
+| wldrv | WL rise 10-90% (ns) | 0.131 | 0.101 | 0.131 | 0.082 | at most 0.2 |
+| wldrv | PD to every WL below 0.1 V (ns) | 0.388 | 0.297 | 0.388 | 0.236 | at most 0.5 |
+| outlatch | SAO to Q (ps) | 371 | 240 | 371 | 175 | |
+| pwr | PD falling to PGOOD (ns) | 5.65 | 5.18 | 5.64 | 3.80 | at most 8 |
+| pwr | peak VDD current (mA) | 0.81 | 0.91 | 0.81 | 1.59 | at most 2 |
+| split | fast split (mV) | 550 | 431 | 527 | 595 | at least 90 |
+| split | replica over driver term | 2.14 | 3.22 | 2.06 | 4.26 | at least 2 |
+| split | swing over split | 1.44 | 1.47 | 1.46 | 1.46 | at most 1.5 |
+| split | safe over fast | 1.49 | 1.51 | 1.45 | 1.56 | at least 1.6 |
+| access | fast access (ns) | 1.83 | 1.34 | 1.82 | 1.04 | at most 4.0 |
+| ctrlwake | lost edges in 41 wake-ups | no figure | 0 | no figure | 0 | 0 |
+
+Every block works at every crossing, and the rows that hold at the sign-off corners hold here too.
+The replica term's margin is thinnest with slow transistors and fast passives (2.06 against 2), where
+the bitline and RBL wires are light and the detector and SAE path slow. Safe over fast stays under
+its row as it does at the sign-off corners, and stands in the pending list.
+
+The ctrlwake bench stopped with a time step too small on the source that feeds VDDP, about 1 us into
+the run, at ss_cold and ss_rc_low, and it does so at the sign-off corner ss as well, so it is no
+crossing effect. It stands in the pending list until the bench runs through.
