@@ -1,49 +1,52 @@
 # Average current over its limit
 
 The specification allows 0.30 mA of VDD current at 100 MHz of alternating checkerboard writes and
-reads (tt, fast mode). The first cut drew 0.398 mA (avgcur bench, `signoff sim` at tt, schematic).
+reads (tt, fast mode), which is 6.0 pC for a write and a read. The first cut drew 0.349 mA with the
+controller's loads on VDDC, where the row does not count them. With those loads moved onto VDDP
+buffers the macro draws 0.370 mA (avgcur bench at tt, schematic).
 
 ## Where the charge goes
 
-A scratch copy of the macro with a 0 V source in each block's supply, run on the avgcur bench at
-tt, split the first cut's 3.98 pC a cycle as follows (charge from VDD in one 10 ns cycle):
+`make charge` runs benches/charge.sp, a copy of the avgcur bench generated from the top netlist in
+which each block's supply feed passes a 0.1 ohm meter, and prints the charge of each block in the
+average write and the average read of the measured window. Run of commit 8b4d77b, tt, schematic:
 
-| Block | Write | Read |
-|---|---|---|
-| precharge (bitline restore and its gate) | 1.37 | 1.55 |
-| core: replica restore, SAE driver, 16 SAs | 1.01 | 1.78 |
-| wordline drivers | 0.25 | 0.31 |
-| write drivers | 0.39 | 0.13 |
-| output latches and Q loads | 0 | 0.45 to 1.04 |
-| done stage | 0.13 | 0.24 |
+| Block | Write (pC) | Read (pC) | What switches |
+|---|---|---|---|
+| precharge | 0.92 | 0.84 | a write's 16 bitlines from 0 V; a read's swing and the SA latch nodes, which rejoin the bitlines when ISO opens |
+| SAE driver | 0.48 | 1.05 | STOP into 150 fF of wordline rows on every access; DETB, SAE, ISO and SAET in a read; the detector's fight until RWL falls |
+| wordline drivers | 0.57 | 0.67 | a WL of 16 cells with 1.2 um access devices (151 fF), the replica wordlines, the STOP pull-down's fight |
+| output latches and Q | 0 | 0.70 | 16 Q pins of 10 fF (0.29 pC) and the latches and AGREE gates |
+| controller buffers | 0.30 | 0.48 | WLEN (about 130 fF), AL, WEL, FAST and DL |
+| write drivers | 0.33 | 0.11 | the sink enable and the steering gates |
+| SAs | 0.01 | 0.28 | 16 latches |
+| done stage | 0.10 | 0.21 | |
+| replica | 0.13 | 0.13 | RBL restored from ground |
+| array, decoder, power block | 0.08 | 0.02 | |
+| total from VDD | 2.91 | 4.49 | 7.40 pC, 0.370 mA |
 
-The cause is the bitline swing. The replica path fires SAE when the split is already 0.98 to 1.66 V (split bench, CI run),
-because the project's own row asks for a replica term at least twice the driver term at every
-corner, and the driver term alone is 0.3 to 0.5 V: a bitline of this size falls at 4 to 6 V/ns,
-and SAE follows the RBL trip by 80 to 110 ps. The wordline then closes some 250 ps after SAE, so
-every read discharges one bitline of each column almost to ground, as a write does. The plan's
-figure of about 2.4 pJ an access assumed a 20 fF bitline and a small read swing.
+The controller itself drew 0.61 and 0.62 pC from VDDC, which the row leaves out.
 
 ## Attempts
 
-1. Isolate before firing. The SA tail had shared SAE with the isolation pfets, so the tail turned
-   on at 0.5 V of SAE while the pfets still conducted. The tail was moved to SAET, two stages after
-   SAE. Result: 0.412 mA. The waveforms showed that the cells, not the SAs, pull the low bitline
-   down, and the two extra stages only added switched charge. The split was kept, since an SA that
-   resolves on its own nodes is the sound arrangement.
-2. Less switched charge in the sense path: the ratioed RBL detectors and the SAE drivers at half
-   width (the detectors draw current from WLEN rise to the trip), and ISO = NAND(SAEB, WEB) on the
-   isolation pfets, so that in a write the latch nodes stay off the bitlines and the SA outputs
-   stay low. Result: 0.363 mA.
-3. Smaller latch: input pair 3/0.3 um (from 6/0.3), load pfets 2 um, tail 1.5 um, since the latch
-   nodes are part of the bitline load in every read. The offset sigma rises to 6.2 mV at tt (limit
-   12, target 7). Result: 0.349 mA.
+Each was run on the avgcur bench at tt and measured per block on the charge bench.
+
+1. Lower read current (1.2 um access devices) with C_RBL cut to match, half-width precharge, the
+   write timer, RBL released after STOP: 0.459 mA. The split no longer runs to the rail, but each
+   WL now carries 141 fF of cell gates instead of about 22, and the replica wordlines were matched
+   to it with MIM capacitors, so the wordlines cost 2.1 pC a pair.
+2. A detector half as wide, read by a single DETB inverter that drives the SAE groups, with its
+   pull-up enabled from RWL instead of WLEN: 0.441 mA.
+3. Replica wordline rows scaled to their 4 cells in place of the match capacitors, and the RBL
+   release let go as WLEN falls, so the RBL precharge no longer fights it: 0.367 mA.
+4. STOP gate widened to 22 um for the 150 fF of wordline rows, which brought the read swing within
+   1.5 splits and so cut the precharge's read charge: 0.370 mA, the STOP gate's own charge taking
+   back what the swing saved.
 
 ## Status
 
-The row stays open at 0.349 mA. What is left is set by the full-swing read: 16 bitlines of about
-23 fF and 16 latch nodes of about 19 fF swing 1.8 V in each read, and 16 bitlines swing 1.8 V and
-0.55 V in each write (the flipping cell pulls the high bitline down until it flips). A lower read
-swing needs the wordline to close within a few tens of picoseconds of SAE, or a replica term that
-the term-ratio row does not allow at ff; neither fits this architecture without a new timing
-scheme.
+The row stays open at 0.370 mA. The remaining charge sits in loads that the present blocks need:
+the 16 bitlines of a write, the SA latch nodes of a read, 16 Q pins, a STOP net that reaches every
+wordline row, and wordlines made heavy by the long access devices that the split rows ask for.
+Reaching 6.0 pC would need a lighter wordline (a shorter access device with another way to cut the
+read current), a STOP that reaches only the selected row, and a smaller output latch.
