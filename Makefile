@@ -20,7 +20,7 @@ build/haust_ctrl.spice: rtl/haust_ctrl.sv flow/synth_ctrl.ys flow/ctrl_netlist.p
 
 build/host_cells.spice: flow/kit_cells.py flow/ctrl_netlist.py
 	mkdir -p build
-	$(PYTHON) flow/kit_cells.py $@ dfxtp_1 buf_2 inv_1 or2_2 dlygate4sd3_1
+	$(PYTHON) flow/kit_cells.py $@ dfxtp_1 buf_2 inv_1 or2_2 buf_1
 
 # The drawn core. KLayout's Python module is in PYTHON_EXE where that is set.
 PYTHON_EXE ?= python3

@@ -75,17 +75,28 @@ xpgood PGOOD_host 0 0 VDD VDD PGOOD sky130_fd_sc_hd__buf_2
 cpgood PGOOD 0 100f  $ wire and the output latches' 59 um of gate
 
 * MACRO MODEL
-* Not the macro: a chain of kit delay cells stands in for the access, so that the done event rises
-* some nanoseconds after WLEN and falls the same time after WLEN falls. The controller is under test.
-xmodel0 WLEN 0 0 VDD VDD MODEL0 sky130_fd_sc_hd__dlygate4sd3_1
-xmodel1 MODEL0 0 0 VDD VDD MODEL1 sky130_fd_sc_hd__dlygate4sd3_1
-xmodel2 MODEL1 0 0 VDD VDD DONE_EV sky130_fd_sc_hd__buf_2
+* Not the macro: a chain of kit buffers, each loaded with 20 fF, stands in for the access, so that
+* the done event rises some nanoseconds after WLEN and falls the same time after WLEN falls. The
+* controller is under test. The kit's delay cells are not used, because the model of one of
+* their long pfets has a negative Dsub and Pclm at ss, which stopped ngspice at some CLK edges.
+xmodel0 WLEN 0 0 VDD VDD MODEL0 sky130_fd_sc_hd__buf_1
+cmodel0 MODEL0 0 20f
+xmodel1 MODEL0 0 0 VDD VDD MODEL1 sky130_fd_sc_hd__buf_1
+cmodel1 MODEL1 0 20f
+xmodel2 MODEL1 0 0 VDD VDD MODEL2 sky130_fd_sc_hd__buf_1
+cmodel2 MODEL2 0 20f
+xmodel3 MODEL2 0 0 VDD VDD MODEL3 sky130_fd_sc_hd__buf_1
+cmodel3 MODEL3 0 20f
+xmodel4 MODEL3 0 0 VDD VDD MODEL4 sky130_fd_sc_hd__buf_1
+cmodel4 MODEL4 0 20f
+xmodel5 MODEL4 0 0 VDD VDD MODEL5 sky130_fd_sc_hd__buf_1
+cmodel5 MODEL5 0 20f
+xmodel6 MODEL5 0 0 VDD VDD MODEL6 sky130_fd_sc_hd__buf_1
+cmodel6 MODEL6 0 20f
+xmodel7 MODEL6 0 0 VDD VDD DONE_EV sky130_fd_sc_hd__buf_1
 cdone_ev DONE_EV 0 8f
 
 .save v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.woken) v(xctrl.low_seen)
-* Gear integration: with the default trapezoidal rule ngspice stopped with a time step too small at
-* a CLK edge in some wake-ups at ff, -40 C.
-.option method=gear
 .tran 0.02n {t_stop}
 
 .control
