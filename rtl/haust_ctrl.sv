@@ -23,8 +23,8 @@ module haust_ctrl (
     logic start_clear;
 
     // ACCESS START
-    // The first edge after PD is taken whatever PGOOD does, because the flop's input does not
-    // depend on PGOOD. Only WLEN waits for it.
+    // For the first edge after PD the flop's input is held high by !woken, which does not depend
+    // on PGOOD, so that edge is taken wherever it falls against the PGOOD rise. Only WLEN waits.
     assign start_clear = PD | DONE_EV;
 
     always_ff @(posedge CLK or posedge start_clear)
