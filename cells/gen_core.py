@@ -25,10 +25,6 @@ def netlist():
     for column in range(COLUMNS):
         lines.append(f"xsa{column} BL{column} BLB{column} ISO SAET SAO{column} SAOB{column} VDDP VSS haust_sa")
 
-    lines += ["", "* WIRE ESTIMATES", "cwire_rbl RBL VSS 2f  $ 10 um from the replica column to the SA row"]
-    for column in range(COLUMNS):
-        lines.append(f"cwire_sao{column} SAO{column} VSS 2f  $ 10 um to the output latch")
-        lines.append(f"cwire_saob{column} SAOB{column} VSS 2f  $ 10 um to the output latch")
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
 

@@ -49,12 +49,6 @@ def netlist(rbl_load_w, rbl_load_l):
     lines += [
         "* RBL LOAD",
         f"xload RBL VSS sky130_fd_pr__cap_mim_m3_1 w={rbl_load_w} l={rbl_load_l}  $ C_R sets the replica term of the split; the fast split stays near 0.4 VDDP at ss, and the replica term is several times the driver term at every corner (split bench)",
-        "cwire_rbl RBL VSS 8f  $ 38 um of replica column at 0.2 fF/um",
-        "",
-        "* REPLICA WORDLINE WIRE",
-        "* The replica wordline rows are scaled to these 4 cells and their wire, so no load is added.",
-        "cwire_rwl RWL VSS 12f  $ 48 um across the array plus 10 um down the column at 0.2 fF/um",
-        "cwire_rwlf RWLF VSS 12f  $ as cwire_rwl",
         "",
         "* PRECHARGE",
         "xpre RBL WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ restores RBL from ground while the cycle closes",

@@ -24,6 +24,18 @@ xp_blb SBLB SBL VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * TAIL
 xtail TAIL SAET VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the pair's width; wider only adds SAET load
 
+* DUMMIES
+* Each row of the drawn cross-quads ends in an off dummy on the drain beside it, so every finger
+* of both pairs sees the same poly on either side. A dummy's source is tied to its drain.
+xdn_bl0 SBL VSS SBL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0 as=0.405 pd=0 ps=2.04
+xdn_bl1 SBL VSS SBL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0 as=0.405 pd=0 ps=2.04
+xdn_blb0 SBLB VSS SBLB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0 as=0.405 pd=0 ps=2.04
+xdn_blb1 SBLB VSS SBLB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0 as=0.405 pd=0 ps=2.04
+xdp_bl0 SBL VDDP SBL VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0 as=0.27 pd=0 ps=1.54
+xdp_bl1 SBL VDDP SBL VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0 as=0.27 pd=0 ps=1.54
+xdp_blb0 SBLB VDDP SBLB VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0 as=0.27 pd=0 ps=1.54
+xdp_blb1 SBLB VDDP SBLB VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0 as=0.27 pd=0 ps=1.54
+
 * OUTPUTS
 * Each output inverts the node on the other side, so both rest low while the nodes sit at the
 * precharged bitlines, and OUT rises when BL is above BLB.

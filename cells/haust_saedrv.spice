@@ -84,17 +84,11 @@ xstop_na STOP DETB stop_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29
 xstop_nb stop_s WDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xstop_na
 
 * LOCAL SAE DRIVERS
-* Four groups along the SA row, each beside its four SAs, so the last stage has no long wire.
+* Four groups side by side in the logic block over the SA row, driving SAE, ISO and SAET, which
+* run along the row on rails.
 xgroup0 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
 xgroup1 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
 xgroup2 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
 xgroup3 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
-
-* WIRE ESTIMATES
-cwire_detb DETB VSS 10f  $ 48 um along the SA row
-cwire_sae SAE VSS 10f  $ 48 um along the SA row
-cwire_saet SAET VSS 10f  $ 48 um along the SA row
-cwire_iso ISO VSS 10f  $ 48 um along the SA row
-cwire_deta DETA VSS 1f  $ 5 um to its inverter
 
 .ends
