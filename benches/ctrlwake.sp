@@ -71,7 +71,7 @@ cready READY 0 5f
 xready READY 0 0 VDD VDD READYB sky130_fd_sc_hd__inv_1  $ the done stage's input
 
 * PGOOD
-xpgood PGOOD_host 0 0 VDD VDD PGOOD sky130_fd_sc_hd__buf_2
+xpgood PGOOD_IN 0 0 VDD VDD PGOOD sky130_fd_sc_hd__buf_2
 cpgood PGOOD 0 100f  $ wire and the output latches' 59 um of gate
 
 * MACRO MODEL

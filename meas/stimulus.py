@@ -229,7 +229,7 @@ def ctrlwake_spice():
     points = [(0.0, 0)]
     for rise, fall in schedule.measure["pgood"]:
         points += [(rise, 1), (fall, 0)]
-    return spice(schedule) + "\n".join(_source("pgood", "PGOOD", points)) + "\n"
+    return spice(schedule) + "\n".join(_source("pgood", "PGOOD_IN", points)) + "\n"
 
 
 SCHEDULES = {"checker": checker, "decode": decode, "access": access, "avgcur": avgcur,
