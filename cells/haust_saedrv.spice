@@ -1,22 +1,22 @@
 .subckt haust_saegroup DETB WEB SAE ISO SAET VDDP VSS
 
 * SAE
-xsae_p SAE DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the SAE wire and one SAET buffer
-xsae_n SAE DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ SAE fall is not timed
+xsae_p SAE DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the SAE rail and the SAET buffer
+xsae_n SAE DETB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ SAE fall is not timed
 
 * ISOLATION
 * ISO = NAND(DETB, WEB) rises with SAE and closes the isolation pfets. In a write it stays high.
-xiso_pa ISO DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises 8 of the 32 isolation gates and a quarter of the ISO wire
-xiso_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ISO high through a write; WE moves only while idle
-xiso_na ISO DETB iso_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=2.29  $ releases the isolation at the cycle close; not timed
-xiso_nb iso_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ as xiso_na
+xiso_pa ISO DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ raises the 32 isolation gates and the ISO rail
+xiso_pb ISO WEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds ISO high through a write; WE moves only while idle
+xiso_na ISO DETB iso_s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=8.29  $ releases the isolation at the cycle close; not timed
+xiso_nb iso_s WEB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=8.29 ps=8.58  $ as xiso_na
 
 * LATCH TAIL
 * SAET waits two stages after SAE, by which time ISO has closed the isolation pfets.
-xsaetb_n SAETB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the timed edge is the fall
-xsaetb_p SAETB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only resets SAET
-xsaet_n SAET SAETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ SAET fall is not timed
-xsaet_p SAET SAETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ raises four 1.5 um tails and a quarter of the SAET wire
+xsaetb_n SAETB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the timed edge is the fall
+xsaetb_p SAETB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ only resets SAET
+xsaet_n SAET SAETB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ SAET fall is not timed
+xsaet_p SAET SAETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ raises the 16 tails and the SAET rail
 
 .ends
 
@@ -83,12 +83,10 @@ xstop_pb STOP WDONEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 xstop_na STOP DETB stop_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ STOP fall is not timed
 xstop_nb stop_s WDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xstop_na
 
-* LOCAL SAE DRIVERS
-* Four groups side by side in the logic block over the SA row, driving SAE, ISO and SAET, which
-* run along the row on rails.
-xgroup0 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
-xgroup1 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
-xgroup2 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
-xgroup3 DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
+* SAE DRIVER
+* One group, four times the width of the first cut's four local groups, at the row's end next to
+* the detector. SAE, ISO and SAET run along the SA row on met1 rails of a few tens of ohms, so the
+* far SA fires within a picosecond of the near one, and the detector's output stays short.
+xgroup DETB WEB SAE ISO SAET VDDP VSS haust_saegroup
 
 .ends
