@@ -683,8 +683,13 @@ def mim(cell, x, y, width, length):
             square(cell, "via3", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
 
 
+# inner nets that benches probe, labelled beside the ports
+PROBED = {"RBL", "SAE", "SAET", "ISO", "DETA", "DETB"}
+
+
 def draw(path):
     top = layout.create_cell("haust_core")
+    ports = subcircuit("haust_core")[0]
     sizes = bitcell_sizes()
     replica = subcircuit("haust_replica")[1]
     capacitors = {nodes[0]: (parameters["w"], parameters["l"]) for _, nodes, model, parameters in replica if "cap_mim" in model}
@@ -819,7 +824,8 @@ def draw(path):
         ys += {"RBL": [strips[0] + 0.21, caps["RBL"][1] + caps["RBL"][3] / 2], "RWL": [strips[1] - 0.3] + [plate_top + 0.8] * ("RWL" in caps),
                "VSS": [strips[0] + tap_low]}.get(net, [])
         vwire(top, "met3", x, min(ys) - 0.2, max(ys) + 0.2, 0.4)
-        label(top, "met3", net, x, max(ys))
+        if net in ports or net in PROBED:
+            label(top, "met3", net, x, max(ys))
 
     # SA outputs up to the top edge on met4
     for column in range(16):
