@@ -50,12 +50,13 @@ stimulus:
 	$(PYTHON) tests/cases/make_waveform_cases.py
 	$(PYTHON) tests/cases/snm_make_cases.py
 
-# The datasheet's plots, from the run folders of these signoff sim runs.
+# The datasheet's plots, from the run folders of these signoff sim runs. A run that misses a row
+# still leaves its record; doc/plots.py fails on any record that is missing or cut short.
 plots: build
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	signoff sim signoff/haust.toml split --corner tt --samples 0
-	signoff sim signoff/haust.toml snm --corner ff --at vdd=1.62
-	signoff sim signoff/haust.toml wake --corner ss
+	-signoff sim signoff/haust.toml split --corner tt --samples 0
+	-signoff sim signoff/haust.toml snm --corner ff --at vdd=1.62
+	-signoff sim signoff/haust.toml wake --corner ss
 	$(PYTHON) doc/plots.py
 
 # Charge per block per write and per read at tt, from the ammeter copy of the avgcur bench.

@@ -33,7 +33,7 @@ def split():
     for name, label in [("v(bl0)", "BL0"), ("v(blb0)", "BLB0"), ("v(xcore.rbl)", "RBL"), ("v(xcore.sae)", "SAE")]:
         axis.plot(time, waves[name], label=label)
     finish(figure, axis, "time (ns)", "V",
-           "Fast read of row 15: bitlines, replica bitline and SAE (split bench, tt, schematic)", "read_split_tt.png")
+           "Fast, then safe read of row 15 (split bench, tt, extracted core)", "read_split_tt.png", ncol=2)
 
 
 def butterfly():

@@ -6,7 +6,8 @@ self-timed access. The wordline, the replica wordlines and the precharge release
 one controller gate. A column of replica cells discharges a replica bitline (RBL), and its detector
 both fires the sense amplifiers and closes the wordline, so the bitline split at sense-enable tracks
 the cells over process, supply and temperature. SPD sets how many replica cells pull RBL on a read:
-8 in fast mode, 4 in safe mode. Writes always use 4, which gives the write the longer wordline.
+8 in fast mode, 4 in safe mode. A write's wordline is timed by a write timer of two bit-cell copies
+written in series, so it lasts about two cell write times at every corner, whatever the replica does.
 
 PD switches the periphery supply VDDP off through a pfet header, discharges it, and clamps every
 wordline low. The array, the replica storage, the output latches and the DONE driver stay on VDD,
@@ -47,23 +48,28 @@ The rising edge of CLK closes them.
 - A, WE, D and SPD are stable 0.5 ns before CLK rises and are held 0.1 ns after it.
 - PD rises only while DONE is high, and after a CLK rise PD stays low until DONE has fallen and
   risen again. CLK never rises together with PD or while PD is high.
-- CLK is low when PD falls. The first CLK may follow 0.5 ns after PD falls, and it is served once
-  the periphery is up. The next CLK waits for DONE, which rises at most one wake-up time after PD
-  falls.
+- CLK is low when PD falls. The host gives a first CLK after every PD, at any moment from 0.5 ns
+  after PD falls, also before the periphery is up. The macro captures it whatever the wake-up's
+  progress and serves it once the periphery is up. DONE stays low from PD until that access has
+  completed, and the next CLK waits for DONE.
+- CLK may stay high for any time from 1 ns to 9 ns of a 10 ns cycle. DONE falls once for each
+  accepted edge and rises once for each completed access, whatever the CLK level does.
 - A PD that breaks these rules still clamps every wordline at once; the word being written is then
   undefined, and every other word holds.
 
 ## Cycle
 
-1. CLK rises. The input latches close, WLEN rises, precharge lets go and DONE falls.
+1. CLK rises. The input latches close, WLEN rises through one controller gate and its VDDP buffer,
+   precharge lets go and DONE falls.
 2. The selected wordline and the replica wordlines rise. On a write the write drivers pull one
    bitline of each column to 0 V.
-3. RBL falls. At the detector's trip the wordlines close, and on a read SAE fires all 16 sense
-   amplifiers: their isolation pfets turn off first, and the latch tails turn on two stages later, so
-   each latch resolves on its own nodes. Through a write the latches stay isolated from the
-   bitlines and their outputs stay low.
+3. On a read RBL falls. At the detector's trip SAE fires all 16 sense amplifiers and STOP closes
+   the wordlines: the isolation pfets turn off with SAE, and the latch tails turn on two stages
+   later, so each latch resolves on its own nodes. RBL is then pulled to ground. On a write the
+   write timer closes the wordline, and the latches stay isolated from the bitlines with their
+   outputs low.
 4. On a read each sense amplifier sets or resets its output latch, and Q moves. The done event
-   rises when every latch agrees with its amplifier. On a write it follows the detector.
+   rises when every latch agrees with its amplifier. On a write it follows STOP.
 5. The controller drops WLEN, precharge returns, RBL and the sense amplifiers reset, and DONE
    rises.
 
