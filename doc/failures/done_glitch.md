@@ -43,3 +43,11 @@ All with `signoff sim` on the schematic, at commit a6718b7 or later:
 | checker | tt, both speeds | 0 of 768 each | 0 each |
 | handshake | tt | 0 | 0 |
 | access | ss, both speeds | all four measured reads right | 0 each |
+| checker | ss, ff and fs in fast mode, sf in safe mode | 0 of 768 each | 0 each |
+| checker | ss, safe mode | 136 of 768 (8 read, 128 held), 16 DONE missing | 28 |
+
+The safe-mode checkerboard at ss fails because every write there takes about 11.4 ns from CLK to
+DONE, longer than the 10 ns period: in a copy of the duty bench at ss in safe mode, STOP rose
+4.9 ns after WLEN in a write, against 2.2 ns in fast mode. DONE of each write then rises after
+the next CLK, which the fixed 100 MHz host gives anyway, so that edge is lost and its DONE edges
+are counted as glitches. The write timing is the replica's, not the controller's.
