@@ -53,9 +53,11 @@ xrbl_dis RBL STOP rbl_dis_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xrbl_dis_en rbl_dis_s WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=2.29 ps=2.58  $ lets go as WLEN falls, so the RBL precharge never fights it
 
 * WRITE TIMER
-* Two copies of the bit cell, each written through a copy of the access device and the write
-* driver's stack, the second from the first one's flip. The wordline therefore closes about two
-* cell write times after it opens, at every corner. Each stays flipped until the access ends.
+* A copy of the bit cell, written through a copy of the access device and the write driver's
+* stack, so the wordline closes when a cell would have flipped, at every corner. Its drawn nodes
+* carry several times a cell's capacitance, which gives the margin over the array's cells; a
+* second copy in series, which the schematic needed, made a write outlast the cycle at ss once
+* drawn. It stays flipped until the access ends.
 xw1_pg W1 RWL w1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ the cell's access device
 xw1_pgb W1B RWL VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ the other access device, on a bitline at VDDP
 xw1_drv w1_s WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.0609 as=0.435 pd=1.13 ps=3.58  $ the write driver's stack, off in reads
@@ -64,20 +66,12 @@ xw1_pu W1 W1B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218
 xw1b_pd W1B W1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the cell's other inverter
 xw1b_pu W1B W1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's other inverter
 xw1_rst W1B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ flips the stage back while idle; wins easily over the 0.42 um pull-up
-xw2_pg W2 W1B w2_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ as xw1_pg
-xw2_pgb W2B W1B VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ as xw1_pgb
-xw2_drv w2_s WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.0609 as=0.435 pd=1.13 ps=3.58  $ as xw1_drv
-xw2_pd W2 W2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1_pd
-xw2_pu W2 W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xw1_pu
-xw2b_pd W2B W2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1b_pd
-xw2b_pu W2B W2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xw1b_pu
-xw2_rst W2B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xw1_rst
 
 * STOP
 * STOP = NAND(DETB, WDONEB) rises one stage after DETB falls on a read, or after the write timer
 * fires on a write, and holds until the cycle closes.
-xwdoneb_n WDONEB W2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps the STOP gate off the timer's cell node
-xwdoneb_p WDONEB W2B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xwdoneb_n
+xwdoneb_n WDONEB W1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps the STOP gate off the timer's cell node
+xwdoneb_p WDONEB W1B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xwdoneb_n
 xstop_pa STOP DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ drives 150 fF of wordline rows (wldrv bench, stop_rows_ff) and the done stage
 xstop_pb STOP WDONEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a write; not speed-critical
 xstop_na STOP DETB stop_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ STOP fall is not timed
