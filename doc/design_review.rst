@@ -200,7 +200,8 @@ Rows whose bench is not built yet say which bench will cover them.
      - A lower read current or a smaller C_RBL shortens the write wordline when the read replica
        times writes.
      - serious
-     - Writes are closed by a write timer of two bit-cell copies, not by the replica.
+     - Writes are closed by a write timer, a drawn copy of the bit cell written as a cell is, not by
+       the replica.
      - wmargin bench, row ``write_margin`` (pulse over write time at least 2 in 20 samples at fs and
        ss).
    * - R29

@@ -6,8 +6,8 @@ self-timed access. The wordline, the replica wordlines and the precharge release
 one controller gate. A column of replica cells discharges a replica bitline (RBL), and its detector
 both fires the sense amplifiers and closes the wordline, so the bitline split at sense-enable tracks
 the cells over process, supply and temperature. SPD sets how many replica cells pull RBL on a read:
-8 in fast mode, 4 in safe mode. A write's wordline is timed by a write timer of two bit-cell copies
-written in series, so it lasts about two cell write times at every corner, whatever the replica does.
+8 in fast mode, 4 in safe mode. A write's wordline is timed by a write timer, a drawn copy of the bit cell
+written as a cell is, so it tracks the cell's write time at every corner, whatever the replica does.
 
 PD switches the periphery supply VDDP off through a pfet header, discharges it, and clamps every
 wordline low. The array, the replica storage, the output latches and the DONE driver stay on VDD,

@@ -17,7 +17,7 @@ rail.
 - The detector drives the SAE and ISO stages through separate inverters, its pull-up and pull-down
   are 1.5 times the first cut's, and STOP comes from the same detector output through a wider gate.
 - RBL is pulled to ground once STOP has risen, so the ratioed detector stops drawing current.
-- Writes are closed by a write timer (two copies of the bit cell written in series), not by the
+- Writes are closed by a write timer (a copy of the bit cell written as a cell is), not by the
   read replica, so that the smaller C_RBL does not shorten the write pulse.
 
 ## What is still missed
