@@ -33,13 +33,14 @@ for the STOP gate, which the access run predates).
 | split | swing over split | 1.44 | 1.47 | 1.46 | 1.46 | at most 1.5 |
 | split | safe over fast | 1.49 | 1.51 | 1.45 | 1.56 | at least 1.6 |
 | access | fast access (ns) | 1.83 | 1.34 | 1.82 | 1.04 | at most 4.0 |
-| ctrlwake | lost edges in 41 wake-ups | no figure | 0 | no figure | 0 | 0 |
+| ctrlwake | lost edges and READY glitches in 41 wake-ups | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 
 Every block works at every crossing, and the rows that hold at the sign-off corners hold here too.
 The replica term's margin is thinnest with slow transistors and fast passives (2.06 against 2), where
 the bitline and RBL wires are light and the detector and SAE path slow. Safe over fast stays under
 its row as it does at the sign-off corners, and stands in the pending list.
 
-The ctrlwake bench stopped with a time step too small on the source that feeds VDDP, about 1 us into
-the run, at ss_cold and ss_rc_low, and it does so at the sign-off corner ss as well, so it is no
-crossing effect. It stands in the pending list until the bench runs through.
+The ctrlwake bench first stopped with a time step too small at ss_cold and ss_rc_low, as it did at
+the sign-off corner ss. The cause was the kit's delay cell in the bench's stand-in for the macro's
+done event, whose pfet model ngspice could not step at ss; a chain of kit buffers took its place,
+and the bench then ran through at every crossing.
