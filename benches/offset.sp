@@ -13,7 +13,7 @@ xpa MID A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.14
 xpb Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.145} pd={2*wp+0.58} ps={2*wp+0.29}
 .ends
 
-.param t_wlen=0.3n t_sample=4.3n
+.param t_wlen=0.3n t_sample=8.3n
 
 * SUPPLIES
 vddp VDDP 0 {vdd}
@@ -56,8 +56,8 @@ csaob0 SAOB0 0 2f  $ output latch input
 * circuit is never reloaded and every trial sees the same mismatch. offset.py finds the offset
 * from the decisions.
 * The range is shifted by 0.1 mV so that no trial is exactly zero, where the schematic without
-* mismatch is perfectly balanced and never resolves. Near balance the latch needs up to 3 ns at
-* ss, so the decision is read 4 ns after WLEN rises.
+* mismatch is perfectly balanced and never resolves. Near balance the extracted latch needed more
+* than 4 ns at ss in one sample of 150, so the decision is read 8 ns after WLEN rises.
 .control
 set wr_singlescale
 set wr_vecnames

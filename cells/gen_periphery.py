@@ -107,7 +107,7 @@ def precharge_column():
         fet("xbl", "p", "BL", "PRE", "VDDP", "VDDP", 1.0,
             "half the first cut: a write's full swing restores well inside the close at ss (wmargin bench, restore_ps)"),
         fet("xblb", "p", "BLB", "PRE", "VDDP", "VDDP", 1.0, "as xbl"),
-        fet("xeq", "p", "BL", "PRE", "BLB", "VDDP", 0.5, "evens out what the two pfets leave"),
+        fet("xeq", "p", "BL", "PRE", "BLB", "VDDP", 1.0, "evens out what the two pfets leave; at 0.5 um three mismatch samples of 20 were still 20 mV apart 3 ns after a read at ss (split bench, extracted core)"),
     ]
     return subckt("haust_precol", ["BL", "BLB", "PRE", "VDDP"], body)
 
