@@ -13,7 +13,7 @@ periphery off while the array keeps its data. DONE tells the host that the macro
   VDDC -->| haust_ctrl   |     | haust_pwr  |--> VDDP (gated), PGOOD, CLAMP
           | latches, WLEN|     | header,    |
           +--+---+---+---+     | detector   |
-             |   |   |         +------------+
+             |   |   |  haust_ctlbuf on VDDP    +------------+
    AL[3:0]   |   |   | DL[15:0], WEL
   +----------v+  |  +v------------------------+
   | rowdec    |  |  | precharge, write drivers |
@@ -33,92 +33,79 @@ periphery off while the array keeps its data. DONE tells the host that the macro
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 at commit 1f16d0f (`.ci/run` in a fresh clone,
-`signoff run signoff/haust.toml`), on the schematic; the CI run at f42376e gave the same table. The
-core is not drawn yet, so the rows that ask for the extracted core are judged on its schematic, and
-the model is not built yet. A row that is missed or not built stands in `signoff/pending` with its
-reason. Later commits change only documents, plots, netlist comments and the wording of the pending
-list. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff
-1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C.
+The figures come from the CI run of 2026-12-25 at commit 2c340c6 (`.ci/run` in a fresh clone,
+`signoff run signoff/haust.toml`), read from its run folders. haust_core is drawn and extracted
+(parasitics "c"), so every row on the core's benches (access, split, offset, wmargin and the
+macro benches) is judged on the extracted core, and the rest of the macro on its schematic. That
+run found two failures, both at ss: three of 20 mismatch samples of the split bench found the
+bitlines more than 20 mV apart when the second read began, and one of 30 offset samples had not
+resolved when it was read. Commit 95124c9 widened the equalizer and gave the offset bench 8 ns
+to decide; the split bench then ran all 12 first samples at ss and the offset bench all 24 first
+samples at ss (`signoff sim`, extracted core), but no whole CI run of 95124c9 was made. The model
+is not built. A row that is missed or not built stands in `signoff/pending` with its reason.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| access_fast | at most 4.0 ns | 1.79 ns | ss, fast mode | schematic (extracted core asked) |
-| access_safe | at most 6.5 ns | 2.04 ns | ss, safe mode | schematic (extracted core asked) |
-| split_fast | at least 90 mV | 979 mV (worst of 100 runs) | fs, sample 19 | schematic (extracted core asked) |
-| sa_offset_sigma | at most 12 mV | 6.24 mV | tt (5.95 to 6.24 over the five corners, 30 samples each) | schematic (extracted core asked) |
-| wake | at most 15 ns | 11.29 ns (10.01 at -40 C) | ss, 85 C | schematic |
-| pd_current | at most 10 uA | 1.24 uA | ff | schematic |
-| avg_current | at most 0.30 mA | 0.349 mA: **missed** | tt, fast mode | schematic |
+| access_fast | at most 4.0 ns | 2.22 ns | ss, fast mode | extracted core |
+| access_safe | at most 6.5 ns | 2.47 ns | ss, safe mode | extracted core |
+| split_fast | at least 90 mV | 466 mV (worst of the samples that ran) | fs | extracted core; 3 ss samples failed, see above |
+| sa_offset_sigma | at most 12 mV | 7.07 mV | ss (6.80 to 7.07 over the five corners) | extracted core; 1 ss sample failed, see above |
+| wake | at most 15 ns | 10.18 ns (8.96 at -40 C) | ss, 85 C | schematic, extracted core |
+| pd_current | at most 10 uA | 0.22 uA | ff | schematic, extracted core |
+| avg_current | at most 0.30 mA | 0.435 mA: **missed** | tt, fast mode | schematic, extracted core |
 | model_error | at most 10% | not built | | model |
-| function_tt | 0 bits | 0 bits | tt, both speeds | schematic |
-| function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic |
-| function_reads | at least 768 bits | 768 bits | each run | schematic |
+| function_tt, function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic, extracted core |
+| function_reads | at least 768 bits | 768 bits | each run | |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | not built | | |
 | flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, at least 0 ns, 0 | not built | | |
-| access_fast_stretch (stretch) | at most 3.0 ns | 1.79 ns (0.89 at the fastest) | ss | schematic |
-| read_snm (stretch) | at least 180 mV | 349 mV | ff, 1.62 V | schematic |
-| core_area (reported) | none | no layout yet | | |
-| decode_tt (project) | 0 bits | 0 bits | tt | schematic |
-| decode_reads (project) | at least 256 bits | 256 bits | tt | schematic |
-| split_terms (project) | at least 2 | 2.13 | ff (2.13 to 4.21 over the corners) | schematic |
+| access_fast_stretch (stretch) | at most 3.0 ns | 2.22 ns (1.20 at the fastest) | ss | extracted core |
+| read_snm (stretch) | at least 180 mV | 504 mV | ff, 1.62 V | schematic |
+| core_area (reported) | none | 4279 um2 (88.7 x 48.2 um) | | layout (`signoff run signoff/haust_core.toml --only drc,lvs,faults,pex` at 807f378) |
+| split_terms (project) | at least 2 | 2.06 | ss (2.06 to 3.73) | extracted core |
+| safe_over_fast (project) | at least 1.6 | 1.47: **missed** | fs (1.47 to 1.58) | extracted core |
+| swing_over_split (project) | at most 1.5 | 1.55: **missed** | ff (1.44 to 1.55) | extracted core |
+| write_margin (project) | at least 2 | 5.60 (worst of 20 samples) | fs | extracted core |
+| done_glitches (project) | 0 | 0 in each of 10 runs | five corners, both speeds | schematic, extracted core |
+| clk_to_wlen (project) | at most 0.8 ns | 0.57 ns | ss | schematic, extracted core |
+| wl_clamp_ns, wl_rise_ns (project) | at most 0.5 ns, 0.2 ns | 0.36 ns, 0.13 ns | ss (clamp 0.23 ns at ff) | schematic |
+| decode_tt, decode_reads (project) | 0 bits, at least 256 | 0, 256 | tt | schematic, extracted core |
+| handshake_tt, handshake_reads (project) | 0 bits, at least 2 | 0, 2 | tt | schematic, extracted core |
 | avt (project) | at most 6.5 mV um | 6.16 mV um (highest of 10 samples) | tt | Monte Carlo of kit transistor pairs |
-| handshake_tt (project) | 0 bits | 0 bits | tt | schematic |
-| handshake_reads (project) | at least 2 | 2 | tt | schematic |
 
-Run times of that CI run, on 8 cores with at most seven ngspice runs at once, one thread each (so
-each run's wall time is close to its CPU time), read from the run folders' file times. The whole
-`signoff run` took 34 minutes, and the whole of CI about 40.
+The rows of the duty, ctrlwake, pwr and outlatch benches (duty_errors, duty_glitches, duty_reads,
+ctrl_lost_edges, ctrl_done_glitches, pwr_wake_ns, pwr_inrush_ma) and wake_errors were met in
+`signoff sim` runs on the schematic while the blocks were designed (0 wrong bits and 0 DONE
+glitches in duty at tt and ss, 0 lost edges in 41 wake-ups at ss and ff at both temperature ends,
+PD to PGOOD 6.59 ns at ss 85 C, peak current 1.58 mA at ff, 0 wrong bits in the wake-ups); their CI
+figures are in the run's report. The SA offset sigma is at or just over the plan's 7 mV target at
+ss and fs on the extracted core, well inside the specification's 12 mV.
 
-| Bench | Runs | Time per run | Total |
-|---|---|---|---|
-| checker | 10 | 14 to 16 min (plan: under 8 min) | 148 min |
-| access | 6 | 2.7 to 2.8 min | 16 min |
-| offset | 150 | 2 to 8 s, one at 17 s (plan: under 15 s) | 8 min |
-| decode | 1 | 5.9 min | 6 min |
-| wake | 2 | 2.7 to 2.8 min | 6 min |
-| avgcur | 1 | 4.7 min | 5 min |
-| split | 105 | 1 to 7 s | 4 min |
-| handshake | 1 | 2.9 min | 3 min |
-| pdcur | 1 | 1.4 min | 1 min |
-| avt | 10 | 2 s | 0.3 min |
-| snm | 1 | under 1 s | 0 min |
+A checkerboard run took about 15 minutes of CPU in that run (plan: under 8 minutes), which stands
+in the pending list, and the whole `signoff run` of the macro took over 40 minutes on 8 cores with
+seven runs at once, past the 30 minutes that CI aims at. The crossings of the operating ranges are in doc/crossings.md.
 
-## Pins
+## Pins and host rules
 
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | in | a rising edge starts an access while DONE is high |
-| A[3:0], WE, D[15:0], SPD | in | held in latches that are transparent while the macro is idle and CLK is low |
-| PD | in | 1 turns the periphery off, clamps every wordline low and resets the controller |
-| Q[15:0] | out | last word read, held through writes and PD |
-| DONE | out | high when the macro is powered and idle |
-| VDD | supply | array, replica storage and always-on cells, 1.62 to 1.98 V |
-| VDDC | supply | the access controller alone, at the same voltage |
-| VSS | ground | |
-
-The host keeps to these rules:
-
-- CLK rises only while DONE is high, except for the first CLK after PD falls, which may come 0.5 ns
-  after PD falls and is served once the periphery is up. CLK must be low when PD falls.
-- PD rises only while DONE is high, and after a CLK rise PD stays low until DONE has fallen and
-  risen again. CLK never rises together with PD or while PD is high.
-- A, WE, D and SPD must be stable 0.5 ns before CLK rises and held 0.1 ns after it.
-
-The HAUST datasheet (section Host rules) gives them in full, with the cycle and the figures.
+The HAUST datasheet gives the pins, the operating conditions, the host rules and the cycle. In
+short: CLK rises only while DONE is high, the host gives a first CLK after every PD (from 0.5 ns
+after PD falls, at any moment of the wake-up), PD rises only while DONE is high, and A, WE, D and
+SPD are set up 0.5 ns before CLK and held 0.1 ns after it.
 
 ## Using the project
 
-The project needs the `signoff` command, the project's sign-off tool, with ngspice, Yosys and the
-sky130A kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The project needs the `signoff` command, the project's sign-off tool, with ngspice, Yosys, Magic,
+netgen, KLayout (its Python module in `$PYTHON_EXE`) and the sky130A kit under `$PDK_ROOT`. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
+in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller netlist into build/ and runs `signoff run` on every configuration in signoff/ |
+| `make` | builds the controller netlist and the core's GDS into build/ and runs `signoff run` on every configuration in signoff/ |
 | `make test` | installs pytest if it is missing and runs the measurement code's tests |
 | `make stimulus` | regenerates the bench stimulus in benches/stim/ and the test cases in tests/cases/ |
 | `make plots` | reruns the benches behind the datasheet's plots and redraws them into doc/plots/ |
+| `make charge` | prints the charge of each block per write and per read at tt (benches/charge.sp) |
+| `make crossings` | runs each block's shortest bench at the crossings of crossings/haust.toml (doc/crossings.md) |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `make`, and prints the pending list.
 
@@ -129,8 +116,10 @@ CI (`.ci/run`) installs what it uses, runs `make test`, then `make`, and prints 
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device; `gen_*.py` type out the regular ones |
 | rtl/ | the access controller in SystemVerilog |
 | flow/ | the Yosys script and the writer of the controller's SPICE netlist |
-| benches/ | ngspice decks, and the stimulus generated by meas/stimulus.py |
+| layout/ | `core.py`, the klayout.db script that draws haust_core, and the script of its picture |
+| benches/ | ngspice decks, the stimulus generated by meas/stimulus.py, and the generators of the avt and charge decks |
 | meas/ | the measurement code that turns each bench's record into figures |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, datasheet and notes on design failures |
+| tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
+| doc/ | design review, datasheet, crossings, notes on design failures and plots |

@@ -75,30 +75,31 @@ The rising edge of CLK closes them.
 
 ## Characteristics
 
-Figures from the CI sign-off run of 2026-12-25 at commit 1f16d0f (`signoff run
-signoff/haust.toml` in a fresh clone; the run at f42376e gave the same figures), on the schematic: the core is not drawn yet, so no figure
-below comes from an extracted layout, and none from the model, which is not built yet. Corners: tt
+Figures from the CI run of 2026-12-25 at commit 2c340c6 (`signoff run signoff/haust.toml` in a
+fresh clone). The core (replica column, SAE driver and the 16 SAs) is drawn and extracted; the rest
+of the macro is its schematic. No figure comes from the model, which is not built yet. Corners: tt
 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C.
 
 | Parameter | Conditions | Value | Limit |
 |---|---|---|---|
-| Read access, CLK 50% to last Q 50% | fast mode, ss | 1.79 ns | at most 4.0 ns |
-| Read access | safe mode, ss | 2.04 ns | at most 6.5 ns |
-| Read access, worst corner | fast mode, five corners | 1.79 ns (ss); 0.89 ns at the fastest | stretch: at most 3.0 ns |
-| Q to DONE | ss, fast / safe | 4.91 / 4.80 ns | none |
-| Bitline split at SAE | fast mode, five corners, 20 mismatch samples each | 979 mV worst (fs) | at least 90 mV |
-| Replica term over driver term of the split | fast mode, five corners | 2.13 worst (ff) | at least 2 |
-| SA offset sigma | 30 mismatch samples at each of five corners | 6.2 mV worst (tt) | at most 12 mV |
-| Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 10.0 / 11.3 ns | at most 15 ns |
-| Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 1.24 uA | at most 10 uA |
-| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.349 mA | at most 0.30 mA: not met |
-| Read static noise margin | ff, 1.62 V, 85 C | 349 mV | stretch: at least 180 mV |
-| Function: checkerboard, inverse and one PD cycle at 100 MHz | five corners, both speeds | 0 of 768 bits wrong in each run | 0 |
-| Each address its own word | tt | 0 of 256 bits wrong | 0 |
-| CLK raised straight from DONE | tt | 0 bits wrong, cycle 3.68 ns | 0 |
+| Read access, CLK 50% to last Q 50% | fast mode, ss | 2.22 ns | at most 4.0 ns |
+| Read access | safe mode, ss | 2.47 ns | at most 6.5 ns |
+| Read access, fastest corner | fast mode, ff | 1.20 ns | |
+| CLK to WLEN at the wordline drivers | ss | 0.57 ns | |
+| Bitline split at SAE | fast mode, five corners, mismatch samples | 466 mV worst (fs) | at least 90 mV |
+| Safe split over fast split | five corners | 1.47 to 1.58 | project target 1.6, not met |
+| SA offset sigma | 30 mismatch samples at each of five corners | 6.80 to 7.07 mV | at most 12 mV |
+| Write wordline over the cell's write time | fs and ss, 20 samples each | 5.60 worst (fs) | project row: at least 2 |
+| Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 8.96 / 10.18 ns | at most 15 ns |
+| Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.22 uA | at most 10 uA |
+| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.435 mA | at most 0.30 mA: not met |
+| Read static noise margin | ff, 1.62 V, 85 C | 504 mV | stretch: at least 180 mV |
+| Function: checkerboard, inverse and one PD cycle at 100 MHz | five corners, both speeds | 0 of 768 bits wrong, 0 DONE glitches in each run | 0 |
+| Core area | drawn haust_core | 4279 um2 | reported |
 
-The average current is over its limit: every read swings one bitline of each column nearly full
-rail, since the split at SAE is 0.98 to 1.66 V over the corners and mismatch samples (design failure note "Average current over its limit").
+The average current is over its limit; the design failure note "Average current over its limit"
+gives the charge of each block. In the same run three mismatch samples of the split bench and one
+of the offset bench at ss did not complete; the fixes of commit 95124c9 are described in the README.
 
 ## Curves
 
