@@ -72,12 +72,11 @@ is not built. A row that is missed or not built stands in `signoff/pending` with
 | handshake_tt, handshake_reads (project) | 0 bits, at least 2 | 0, 2 | tt | schematic, extracted core |
 | avt (project) | at most 6.5 mV um | 6.16 mV um (highest of 10 samples) | tt | Monte Carlo of kit transistor pairs |
 
-The rows of the duty, ctrlwake, pwr and outlatch benches (duty_errors, duty_glitches, duty_reads,
-ctrl_lost_edges, ctrl_done_glitches, pwr_wake_ns, pwr_inrush_ma) and wake_errors were met in
-`signoff sim` runs on the schematic while the blocks were designed (0 wrong bits and 0 DONE
-glitches in duty at tt and ss, 0 lost edges in 41 wake-ups at ss and ff at both temperature ends,
-PD to PGOOD 6.59 ns at ss 85 C, peak current 1.58 mA at ff, 0 wrong bits in the wake-ups); their CI
-figures are in the run's report. The SA offset sigma is at or just over the plan's 7 mV target at
+In the same run the controller's bench gave 0 lost edges and 0 READY glitches in 41 wake-ups at
+ss and ff, each at -40 C and 85 C; the duty bench 0 of 288 bits wrong and 0 DONE glitches at tt;
+the power block PD to PGOOD in 7.51 ns at ss 85 C (pwr_wake_ns, at most 8 ns) and a peak current of
+1.66 mA at ff (pwr_inrush_ma, at most 2 mA); and the wake bench 0 wrong bits in its six wake-ups at
+both temperatures (wake_errors). The duty run at ss had not finished when this was written. The SA offset sigma is at or just over the plan's 7 mV target at
 ss and fs on the extracted core, well inside the specification's 12 mV.
 
 A checkerboard run took about 15 minutes of CPU in that run (plan: under 8 minutes), which stands
