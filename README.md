@@ -60,7 +60,7 @@ is not built. A row that is missed or not built stands in `signoff/pending` with
 | flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, at least 0 ns, 0 | not built | | |
 | access_fast_stretch (stretch) | at most 3.0 ns | 2.22 ns (1.20 at the fastest) | ss | extracted core |
 | read_snm (stretch) | at least 180 mV | 504 mV | ff, 1.62 V | schematic |
-| core_area (reported) | none | 4279 um2 (88.7 x 48.2 um) | | layout (`signoff run signoff/haust_core.toml --only drc,lvs,faults,pex` at 807f378) |
+| core_area (reported) | none | 4157 um2 | bounding box of haust_core | layout |
 | split_terms (project) | at least 2 | 2.06 | ss (2.06 to 3.73) | extracted core |
 | safe_over_fast (project) | at least 1.6 | 1.47: **missed** | fs (1.47 to 1.58) | extracted core |
 | swing_over_split (project) | at most 1.5 | 1.55: **missed** | ff (1.44 to 1.55) | extracted core |
@@ -76,12 +76,15 @@ In the same run the controller's bench gave 0 lost edges and 0 READY glitches in
 ss and ff, each at -40 C and 85 C; the duty bench 0 of 288 bits wrong and 0 DONE glitches at tt;
 the power block PD to PGOOD in 7.51 ns at ss 85 C (pwr_wake_ns, at most 8 ns) and a peak current of
 1.66 mA at ff (pwr_inrush_ma, at most 2 mA); and the wake bench 0 wrong bits in its six wake-ups at
-both temperatures (wake_errors). The duty run at ss had not finished when this was written. The SA offset sigma is at or just over the plan's 7 mV target at
+both temperatures (wake_errors). The duty bench also read 0 of 288 bits wrong at ss. The SA offset sigma is at or just over the plan's 7 mV target at
 ss and fs on the extracted core, well inside the specification's 12 mV.
 
 A checkerboard run took about 15 minutes of CPU in that run (plan: under 8 minutes), which stands
 in the pending list, and the whole `signoff run` of the macro took over 40 minutes on 8 cores with
-seven runs at once, past the 30 minutes that CI aims at. The crossings of the operating ranges are in doc/crossings.md.
+seven runs at once (45 minutes), past the 30 minutes that CI aims at. That run stopped after the
+macro's configuration failed, so signoff/haust_core.toml (DRC, LVS, the core's offset row and the
+layout fault) did not run in it; it passed DRC, LVS, the fault and extraction in
+`signoff run signoff/haust_core.toml --only drc,lvs,faults,pex` at commit 807f378. The crossings of the operating ranges are in doc/crossings.md.
 
 ## Pins and host rules
 

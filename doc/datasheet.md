@@ -95,7 +95,7 @@ of the macro is its schematic. No figure comes from the model, which is not buil
 | Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.435 mA | at most 0.30 mA: not met |
 | Read static noise margin | ff, 1.62 V, 85 C | 504 mV | stretch: at least 180 mV |
 | Function: checkerboard, inverse and one PD cycle at 100 MHz | five corners, both speeds | 0 of 768 bits wrong, 0 DONE glitches in each run | 0 |
-| Core area | drawn haust_core | 4279 um2 | reported |
+| Core area | bounding box of the drawn haust_core | 4157 um2 | reported |
 
 The average current is over its limit; the design failure note "Average current over its limit"
 gives the charge of each block. In the same run three mismatch samples of the split bench and one
