@@ -82,9 +82,12 @@ ss and fs on the extracted core, well inside the specification's 12 mV.
 A checkerboard run took about 15 minutes of CPU in that run (plan: under 8 minutes), which stands
 in the pending list, and the whole `signoff run` of the macro took over 40 minutes on 8 cores with
 seven runs at once (45 minutes), past the 30 minutes that CI aims at. That run stopped after the
-macro's configuration failed, so signoff/haust_core.toml (DRC, LVS, the core's offset row and the
-layout fault) did not run in it; it passed DRC, LVS, the fault and extraction in
-`signoff run signoff/haust_core.toml --only drc,lvs,faults,pex` at commit 807f378. The crossings of the operating ranges are in doc/crossings.md.
+macro's configuration failed, so signoff/haust_core.toml did not run in it. A fresh clone of
+commit b116151 then ran `make build` and `signoff run signoff/haust_core.toml` whole: SIGNOFF PASS,
+with zero DRC errors in KLayout and Magic, an LVS match, the layout fault caught, and
+core_offset_sigma 6.80 to 7.03 mV over the five corners (30 samples each, extracted, at most 12).
+At the same commit the split bench ran all 20 samples at ss (worst 573 mV) and the offset bench
+all 30 (sigma 7.11 mV) on the extracted core (`signoff sim`). The crossings of the operating ranges are in doc/crossings.md.
 
 ## Pins and host rules
 
