@@ -25,7 +25,7 @@ xsaet_p SAET SAETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48
 * ENABLES
 xwlenb_n WLENB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resets the write timer while idle
 xwlenb_p WLENB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xwlenb_n
-xweb_n WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the detector enable and the four ISO gates; WE moves only while idle
+xweb_n WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the detector enable and the ISO gate; WE moves only while idle
 xweb_p WEB WE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xweb_n
 * The detector's pull-up waits for RWL, which rises with the selected wordline, so it does not
 * fight the detector's pull-down through the wordline's own delay.
@@ -43,8 +43,8 @@ xdeta_n DETA RBL VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 
 xdeta_p DETA ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ raises DETB's inverter alone
 xdeta_hold DETA DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA high once the pull-up is off at the wordline close; the precharged RBL overpowers it
 xdeta_keep DETA WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds DETA low in writes while RBL is low
-xdetb_n DETB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the timed edge is the fall; drives four SAE groups, the STOP gate and 48 um of wire
-xdetb_p DETB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ only resets the groups
+xdetb_n DETB DETA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the timed edge is the fall; drives the SAE group and the STOP gate beside it
+xdetb_p DETB DETA VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ only resets the group
 
 * RBL RELEASE
 * Once STOP has risen RBL is pulled to ground, so the detector nfet turns off and the detector draws
