@@ -8,7 +8,8 @@ import stimulus
 import waveform
 
 # Each meter of benches/charge.sp is a small resistor in a block's supply feed, read as the voltage
-# across it, because 0 V sources in every feed kept ngspice from finding the operating point.
+# across it. With 0 V sources in the feeds the operating point had not been found after 13 minutes,
+# when the run was stopped; with these meters it is found by gmin stepping in a few minutes.
 METER_OHMS = 0.1
 
 # The meter of each block, the name it is printed under, and its domain. The header's feed (pwr)
