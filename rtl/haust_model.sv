@@ -1,0 +1,124 @@
+// Real-number model of the HAUST macro around its own access controller.
+`timescale 1ns/1ps
+
+module haust_model (
+    input  logic        CLK,
+    input  logic        PD,
+    input  logic        SPD,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] Q,
+    output logic        DONE
+);
+
+    // PARAMETERS
+    // Defaults are the typical corner at 1.8 V. The model bench measures each one on the
+    // transistors at its corner and passes it as a plusarg of the same name.
+    localparam int N_FAST = 8;  // replica cells on RBL, fast reads
+    localparam int N_SAFE = 4;  // safe reads and every write
+
+    real vdd       = 1.8;       // V
+    real t_wl      = 0.85;      // ns, CLK 50% to WL 50%
+    real c_rbl     = 240.0;     // fF, replica bitline
+    real vtrip     = 0.80;      // V, RBL at the detector's trip
+    real i_rcell   = 45.0;      // uA, one replica cell, harmonic mean over the swing
+    real t_sense   = 0.55;      // ns, detector trip to the last Q 50%
+    real t_event   = 0.35;      // ns, last Q 50% to the done event
+    real t_restore = 1.2;       // ns, done event rise to its fall
+    real t_write   = 1.3;       // ns, WL 50% to a write's done event
+    real t_wake    = 6.5;       // ns, PD 50% falling to PGOOD
+
+    initial begin
+        if ($value$plusargs("vdd=%f", vdd)) ;
+        if ($value$plusargs("t_wl_ns=%f", t_wl)) ;
+        if ($value$plusargs("c_rbl_ff=%f", c_rbl)) ;
+        if ($value$plusargs("vtrip_v=%f", vtrip)) ;
+        if ($value$plusargs("i_rcell_ua=%f", i_rcell)) ;
+        if ($value$plusargs("t_sense_ns=%f", t_sense)) ;
+        if ($value$plusargs("t_event_ns=%f", t_event)) ;
+        if ($value$plusargs("t_restore_ns=%f", t_restore)) ;
+        if ($value$plusargs("t_write_ns=%f", t_write)) ;
+        if ($value$plusargs("t_wake_ns=%f", t_wake)) ;
+    end
+
+    // REPLICA DISCHARGE
+    // N cells pull C_RBL from VDD to the detector's trip: fF V / uA gives ns.
+    function automatic real t_rbl(input int n);
+        return c_rbl * (vdd - vtrip) / (n * i_rcell);
+    endfunction
+
+    // CONTROLLER
+    logic        done_ev = 1'b0;
+    logic        pgood   = 1'b0;
+    logic        wlen;
+    logic [3:0]  al;
+    logic        wel;
+    logic        fast;
+    logic [15:0] dl;
+    logic        ready;
+
+    haust_ctrl xctrl (
+        .CLK(CLK), .PD(PD), .A(A), .WE(WE), .SPD(SPD), .D(D),
+        .DONE_EV(done_ev), .PGOOD(pgood),
+        .WLEN(wlen), .AL(al), .WEL(wel), .FAST(fast), .DL(dl), .READY(ready)
+    );
+
+    assign DONE = ready;
+
+    // POWER
+    // PD empties VDDP at once. PGOOD rises t_wake after PD falls unless PD has risen again.
+    always @(PD) begin : wake
+        pgood = 1'b0;
+        if (PD === 1'b0) begin
+            #(t_wake);
+            pgood = 1'b1;
+        end
+    end
+
+    // ARRAY AND ACCESS
+    logic [15:0] mem [0:15];
+    logic [3:0]  address;
+    logic [15:0] word;
+    logic        writing = 1'b0;
+    real         t_rbl_last;    // ns, middle term of the last read
+    int          replicas;
+
+    initial Q = 'x;
+
+    always @(posedge wlen) begin : access
+        address  = al;
+        word     = dl;
+        replicas = fast ? N_FAST : N_SAFE;
+        #(t_wl);
+
+        if (wel) begin
+            writing = 1'b1;
+            #(t_write);
+            mem[address] = word;
+            writing = 1'b0;
+        end else begin
+            t_rbl_last = t_rbl(replicas);
+            #(t_rbl_last + t_sense);
+            Q = mem[address];
+            #(t_event);
+        end
+
+        done_ev = 1'b1;
+        #(t_restore);
+        done_ev = 1'b0;
+    end
+
+    // PD DURING AN ACCESS
+    // Every wordline drops at once, so a word being written is left undefined. Q holds.
+    always @(posedge PD) begin
+        disable access;
+        disable wake;
+        pgood = 1'b0;
+        if (writing)
+            mem[address] = 'x;
+        writing = 1'b0;
+        done_ev = 1'b0;
+    end
+
+endmodule
