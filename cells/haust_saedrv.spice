@@ -72,7 +72,7 @@ xw1_rst W1B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * fires on a write, and holds until the cycle closes.
 xwdoneb_n WDONEB W1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps the STOP gate off the timer's cell node
 xwdoneb_p WDONEB W1B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xwdoneb_n
-xstop_pa STOP DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ drives 150 fF of wordline rows (wldrv bench, stop_rows_ff) and the done stage
+xstop_pa STOP DETB VDDP VDDP sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 150 fF of wordline rows and the done stage; the read swing ends 1.43 times the split at SAE, 1.52 at 22 um (split bench, ff, extracted)
 xstop_pb STOP WDONEB VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ closes a write; not speed-critical
 xstop_na STOP DETB stop_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29  $ STOP fall is not timed
 xstop_nb stop_s WDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58  $ as xstop_na
