@@ -6,15 +6,15 @@ c53ade5), over the project row's 1.5 at ff.
 
 ## Cause
 
-The waveforms of the split bench at ff show the chain from the detector to the wordline close:
+The waveforms of the split bench at ff (commit c53ade5, extracted core) show the chain from the detector to the wordline close:
 
 | Event | Time after WLEN 50% |
 |---|---|
-| DETA 50% rising (trip) | 0.54 ns |
-| SAE 50% | 0.62 ns |
-| ISO 50% | 0.63 ns |
-| STOP 50% | 0.64 ns |
-| WL15 50% falling | 0.73 ns |
+| DETA 50% rising (trip) | 0.42 ns |
+| SAE 50% | 0.50 ns |
+| ISO 50% | 0.51 ns |
+| STOP 50% | 0.52 ns |
+| WL15 50% falling | 0.61 ns |
 
 Once ISO closes the isolation pfets, the SA's input nodes leave the bitline and the low bitline
 falls about 2.5 times faster (55 mV per 20 ps against 22). It keeps falling until the wordline is off,
