@@ -81,6 +81,8 @@ module haust_model (
     logic [3:0]  address;
     logic [15:0] word;
     logic        writing = 1'b0;
+    logic        busy    = 1'b0;  // WLEN rise to the done event
+    logic        moved   = 1'b0;  // an input latch moved while busy
     real         t_rbl_last;    // ns, middle term of the last read
     int          replicas;
 
@@ -90,24 +92,44 @@ module haust_model (
         address  = al;
         word     = dl;
         replicas = fast ? N_FAST : N_SAFE;
+        busy     = 1'b1;
+        moved    = 1'b0;
         #(t_wl);
 
         if (wel) begin
             writing = 1'b1;
             #(t_write);
-            mem[address] = word;
+            mem[address] = moved ? 'x : word;
+            if (moved)
+                mem[al] = 'x;
             writing = 1'b0;
         end else begin
             t_rbl_last = t_rbl(replicas);
             #(t_rbl_last + t_sense);
-            Q = mem[address];
+            Q = moved ? 'x : mem[address];
             #(t_event);
         end
 
+        busy    = 1'b0;
         done_ev = 1'b1;
         #(t_restore);
         done_ev = 1'b0;
     end
+
+    // OPEN LATCHES
+    // The decoder, the write drivers and the replica select follow the latches directly, so an
+    // input latch that opens during an access moves the wordline or the data: the word read or
+    // written is then undefined. WE must also hold through the restore, or the SAs stay isolated
+    // and keep the word just read.
+    always @(al or dl or fast)
+        if (busy)
+            moved = 1'b1;
+
+    always @(wel)
+        if (busy)
+            moved = 1'b1;
+        else if (done_ev)
+            Q = 'x;
 
     // PD DURING AN ACCESS
     // Every wordline drops at once, so a word being written is left undefined. Q holds.
@@ -118,6 +140,7 @@ module haust_model (
         if (writing)
             mem[address] = 'x;
         writing = 1'b0;
+        busy    = 1'b0;
         done_ev = 1'b0;
     end
 
