@@ -28,6 +28,14 @@ set ngbehavior=hsa
 
 # DECK STAGING
 
+def call(command, **options):
+    """subprocess.run, with a missing program reported as a failed measurement."""
+    try:
+        return subprocess.run(command, **options)
+    except OSError as error:
+        raise waveform.MeasError(f"cannot run {command[0]}: {error.strerror}") from None
+
+
 def netlist_cells(path):
     """Names of the subcircuits that a netlist defines, in lower case."""
     names = set()
@@ -89,7 +97,7 @@ def ngspice(name, folder, header, netlist, cells):
     deck = stage(name, folder, header, netlist, cells)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        result = call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise waveform.MeasError(f"ngspice stopped with code {result.returncode} on deck {name} (see {log})")
@@ -303,12 +311,12 @@ def model(folder, spd, parameters):
     binary = folder / "model.vvp"
     compile_log = folder / "model_compile.log"
     with open(compile_log, "w") as out:
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in RTL + [BENCH]],
-                                stdout=out, stderr=subprocess.STDOUT)
+        result = call(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in RTL + [BENCH]],
+                      stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise waveform.MeasError(f"iverilog stopped with code {result.returncode} (see {compile_log})")
     arguments = [f"+spd={spd}"] + [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder, capture_output=True, text=True)
+    result = call(["vvp", "-n", str(binary)] + arguments, cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         raise waveform.MeasError(f"vvp stopped with code {result.returncode} (see {folder / 'model.log'})")
