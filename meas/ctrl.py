@@ -16,10 +16,10 @@ FIGURE = re.compile(r"(\w+) = (.*)")
 # the fast set about 0.6 times, so the PGOOD rise and the access's end move against the host's edges.
 TIMINGS = {
     "typical": [],
-    "slow": ["+t_wl_ns=1.3", "+i_rcell_ua=30", "+t_sense_ns=0.85", "+t_event_ns=0.55",
-             "+t_restore_ns=1.8", "+t_write_ns=2.0", "+t_wake_ns=9.75"],
-    "fast": ["+t_wl_ns=0.5", "+i_rcell_ua=75", "+t_sense_ns=0.33", "+t_event_ns=0.2",
-             "+t_restore_ns=0.7", "+t_write_ns=0.8", "+t_wake_ns=4.0"],
+    "slow": ["+t_wl_ns=0.77", "+i_rcell_ua=28", "+t_sense_ns=1.14", "+t_event_ns=0.75",
+             "+t_restore_ns=4.6", "+t_write_ns=2.7", "+t_wake_ns=7.5"],
+    "fast": ["+t_wl_ns=0.31", "+i_rcell_ua=70", "+t_sense_ns=0.46", "+t_event_ns=0.3",
+             "+t_restore_ns=1.85", "+t_write_ns=1.1", "+t_wake_ns=3.0"],
 }
 
 

@@ -227,7 +227,7 @@ def replica(folder, vdd, cells):
 
     # Charge that the precharge release and the replica wordline edge put on RBL while it is held at
     # VDD, against a current that steps to its final value at the data wordline's 50% point, where
-    # the model's t_wl ends. The cells remove it on top of C dV, so it joins C_RBL over the swing.
+    # the model's t_wl ends. The cells remove it on top of C dV.
     time = fast.time
     start = time[0]
     line = waveform.first_crossing(time, fast["v(wl)"], vdd / 2, "rise", start, RAMP_START, what="WL")
@@ -236,14 +236,12 @@ def replica(folder, vdd, cells):
     final = waveform.value_at(time, flow, RAMP_START)
     charge = final * (RAMP_START - line) - np.trapezoid(flow[inside], time[inside])
 
-    effective = read + charge / swing
     return {
         "vtrip_v": vtrip,
         "i_rcell_ua": current * 1e6,
-        "c_rbl_ff": effective * 1e15,
-        "c_rbl_read_ff": read * 1e15,
+        "c_rbl_ff": read * 1e15,
         "q_edge_fc": charge * 1e15,
-        "t_rbl_ns": effective * swing / (cells * current) * 1e9,
+        "t_rbl_ns": (read * swing + charge) / (cells * current) * 1e9,
     }
 
 
@@ -367,6 +365,7 @@ def main():
     figures.update(sense(folder, vdd, figures["vtrip_v"]))
 
     parameters = {name: figures[name] for name in ("t_wl_ns", "c_rbl_ff", "vtrip_v", "i_rcell_ua", "t_sense_ns")}
+    parameters["q_edge_fast_fc" if spd else "q_edge_safe_fc"] = figures["q_edge_fc"]
     parameters["vdd"] = vdd
     t_model = model(folder, spd, parameters)
     t_access, t_wl_macro, t_rbl_macro, t_sense_macro = access(folder, vdd, figures["vtrip_v"])
@@ -375,7 +374,7 @@ def main():
     waveform.emit("t_model_ns", t_model)
     waveform.emit("t_access_ns", t_access * 1e9)
     for name in ("t_wl_ns", "i_rcell_ua", "c_rbl_ff", "vtrip_v", "t_sense_ns", "t_rbl_ns",
-                 "c_rbl_read_ff", "q_edge_fc", "t_wl_first_ns"):
+                 "q_edge_fc", "t_wl_first_ns"):
         waveform.emit(name, figures[name])
     waveform.emit("macro_t_wl_ns", t_wl_macro * 1e9)
     waveform.emit("macro_t_rbl_ns", t_rbl_macro * 1e9)

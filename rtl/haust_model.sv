@@ -13,26 +13,32 @@ module haust_model (
 );
 
     // PARAMETERS
-    // Defaults are the typical corner at 1.8 V. The model bench measures each one on the
-    // transistors at its corner and passes it as a plusarg of the same name.
+    // Defaults are the typical corner at 1.8 V, with the core extracted. The access terms come from
+    // the model bench, which measures each one on the transistors at its corner and passes it as a
+    // plusarg of the same name. The rest of the cycle is read from the access bench and the wake-up
+    // from the pwr bench, both at tt.
     localparam int N_FAST = 8;  // replica cells on RBL, fast reads
-    localparam int N_SAFE = 4;  // safe reads and every write
+    localparam int N_SAFE = 4;  // safe reads
 
-    real vdd       = 1.8;       // V
-    real t_wl      = 0.85;      // ns, CLK 50% to WL 50%
-    real c_rbl     = 240.0;     // fF, replica bitline
-    real vtrip     = 0.80;      // V, RBL at the detector's trip
-    real i_rcell   = 45.0;      // uA, one replica cell, harmonic mean over the swing
-    real t_sense   = 0.55;      // ns, detector trip to the last Q 50%
-    real t_event   = 0.35;      // ns, last Q 50% to the done event
-    real t_restore = 1.2;       // ns, done event rise to its fall
-    real t_write   = 1.3;       // ns, WL 50% to a write's done event
-    real t_wake    = 6.5;       // ns, PD 50% falling to PGOOD
+    real vdd         = 1.8;     // V
+    real t_wl        = 0.51;    // ns, CLK 50% to WL 50%
+    real c_rbl       = 88.0;    // fF, replica bitline in a read
+    real q_edge_fast = 40.0;    // fC, put on RBL by the precharge release and the replica wordline edges
+    real q_edge_safe = 27.0;    // fC, the same with RWLF held low
+    real vtrip       = 1.12;    // V, RBL at the detector's trip
+    real i_rcell     = 42.4;    // uA, one replica cell, harmonic mean over the swing
+    real t_sense     = 0.76;    // ns, detector trip to the last Q 50%
+    real t_event     = 0.50;    // ns, last Q 50% to the done event
+    real t_restore   = 3.07;    // ns, done event to DONE 50% rising, through READY and the DONE driver
+    real t_write     = 1.8;     // ns, WL 50% to a write's done event
+    real t_wake      = 5.0;     // ns, PD 50% falling to PGOOD
 
     initial begin
         if ($value$plusargs("vdd=%f", vdd)) ;
         if ($value$plusargs("t_wl_ns=%f", t_wl)) ;
         if ($value$plusargs("c_rbl_ff=%f", c_rbl)) ;
+        if ($value$plusargs("q_edge_fast_fc=%f", q_edge_fast)) ;
+        if ($value$plusargs("q_edge_safe_fc=%f", q_edge_safe)) ;
         if ($value$plusargs("vtrip_v=%f", vtrip)) ;
         if ($value$plusargs("i_rcell_ua=%f", i_rcell)) ;
         if ($value$plusargs("t_sense_ns=%f", t_sense)) ;
@@ -43,12 +49,17 @@ module haust_model (
     end
 
     // REPLICA DISCHARGE
-    // N cells pull C_RBL from VDD to the detector's trip: fF V / uA gives ns.
+    // N cells remove the edge charge and then pull C_RBL from VDD to the detector's trip. The edge
+    // charge comes while RBL is still held at VDD, so it adds to C dV. fC / uA gives ns.
     function automatic real t_rbl(input int n);
-        return c_rbl * (vdd - vtrip) / (n * i_rcell);
+        real q_edge;
+        q_edge = (n == N_FAST) ? q_edge_fast : q_edge_safe;
+        return (c_rbl * (vdd - vtrip) + q_edge) / (n * i_rcell);
     endfunction
 
     // CONTROLLER
+    // PD is high at power-up. It must rise from an unknown level, as it does from a real supply
+    // ramp, for the controller's asynchronous clear to see an edge.
     logic        done_ev = 1'b0;
     logic        pgood   = 1'b0;
     logic        wlen;
