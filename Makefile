@@ -54,7 +54,8 @@ stimulus:
 # still leaves its record; doc/plots.py fails on any record that is missing or cut short.
 plots: build
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	-signoff sim signoff/haust.toml split --corner tt --samples 0
+	-signoff sim signoff/haust.toml access --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/signoff/haust.sim.access
+	-signoff sim signoff/haust.toml split --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out build/signoff/haust.sim.split
 	-signoff sim signoff/haust.toml snm --corner ff --at vdd=1.62
 	-signoff sim signoff/haust.toml wake --corner ss
 	$(PYTHON) doc/plots.py

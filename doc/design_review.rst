@@ -5,7 +5,6 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 requirements and the plan alone. A second review of the plan added cases 11 to 15. The first cut
 was then reviewed as built (R16 to R26), and the changed plan once more (R27 to R31). Each row gives
 the failing case, its severity, the fix taken into the design, and the run here that covers it.
-Rows whose bench is not built yet say which bench will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +48,9 @@ Rows whose bench is not built yet say which bench will cover them.
        or stalls the controller.
      - serious
      - Host rule: PD rises only while DONE is high. PD clamps at once and resets the controller.
-     - the controller's bench, not built yet.
+     - ctrl bench (benches/ctrl_tb.sv, row ``logic_failures``): PD 0.9 ns after a write's CLK
+       raises exactly the rule's own flag, and the other 15 words read back unchanged.
+       wldrv bench (row ``wl_clamp_ns``): every WL below 0.1 V within 0.5 ns of PD at ss and ff.
    * - R6
      - The first access after wake-up ends near 12 ns at ss, so the next 100 MHz edge meets a busy
        macro.
@@ -61,7 +62,8 @@ Rows whose bench is not built yet say which bench will cover them.
      - The model's wordline delay leaves out CLK to WLEN, about 40% of the access at ss.
      - serious
      - The model's t_wl runs from CLK to WL through the controller's netlist.
-     - the model bench, not built yet.
+     - model bench (meas/model.py, row ``model_error``), which measures t_wl on the controller's
+       netlist, its VDDP buffer, the decoder and a wordline row at each corner.
    * - R8
      - Q takes the write data on every write, because SAE fires on writes too.
      - serious
@@ -103,7 +105,9 @@ Rows whose bench is not built yet say which bench will cover them.
      - serious
      - Host rule: after a CLK rise, PD stays low until DONE has fallen and risen again, and CLK
        never rises with or after PD.
-     - stated in the datasheet; the controller's bench that asserts it is not built yet.
+     - ctrl bench (row ``logic_failures``): the host-rule monitor flags a PD that comes after a CLK
+       before DONE has fallen and risen, and a CLK with or after PD; the planted case of PD 0.9 ns
+       after a write's CLK must raise exactly that flag.
    * - 14
      - A first CLK right after PD falls can land inside the controller's reset, and a CLK left high
        through PD could start an access that nobody asked for.
@@ -111,8 +115,9 @@ Rows whose bench is not built yet say which bench will cover them.
      - The start flop takes a CLK edge while PGOOD is low and serves it when the periphery is up. A
        CLK that rose before PD fell is no edge for it, so nothing starts. Host rules: CLK low when
        PD falls, and the first CLK at least 0.5 ns after PD falls.
-     - wake bench at ss, both temperature ends, with CLK 0.5 ns after PD; the controller's bench for
-       CLK held high through PD is not built yet.
+     - wake bench at ss, both temperature ends, with CLK 0.5 ns after PD; ctrlwake bench with the
+       first CLK swept across the PGOOD rise on transistors; ctrl bench (row ``logic_failures``)
+       with CLK held high through PD, which must raise exactly its own flag and start no access.
    * - 15
      - The split limit is met on driver delay alone, without the replica ratio.
      - serious
