@@ -44,15 +44,19 @@ def test_staging_takes_the_core_from_the_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.include cells/haust.spice\n"
+    # haust_done stands for a cell the deck keeps; the build products that cells/haust.spice
+    # includes are not made before the tests run.
+    deck.write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.include cells/haust_done.spice\n"
+                    ".include cells/haust_core.spice\n.include cells/haust_bitcell.spice\n"
                     ".include cells/haust_bitcell.spice\n.end\n")
     text = "\n".join(model.expand(deck, header, netlist, model.netlist_cells(netlist), set()))
     assert f".include {header}" in text
     assert f".include {netlist}" in text
-    assert ".subckt haust " in text.lower()
+    assert ".subckt haust_done " in text.lower()
     assert "cells/haust_core.spice left out" in text
     assert text.lower().count(".subckt haust_bitcell ") == 1
     assert ".subckt haust_core " not in text.lower()
+    assert ".subckt haust_sa " not in text.lower()
 
 
 @pytest.mark.parametrize("line, message", [
