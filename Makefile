@@ -59,6 +59,7 @@ plots: build
 	-signoff sim signoff/haust.toml snm --corner ff --at vdd=1.62
 	-signoff sim signoff/haust.toml wake --corner ss
 	$(PYTHON) doc/plots.py
+	klayout -zz -r layout/plot.py -rd gds=build/haust_core.gds -rd png=doc/plots/core_layout.png
 
 # Charge per block per write and per read at tt, from the ammeter copy of the avgcur bench.
 charge: build

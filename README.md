@@ -33,61 +33,95 @@ periphery off while the array keeps its data. DONE tells the host that the macro
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 at commit 2c340c6 (`.ci/run` in a fresh clone,
-`signoff run signoff/haust.toml`), read from its run folders. haust_core is drawn and extracted
-(parasitics "c"), so every row on the core's benches (access, split, offset, wmargin and the
-macro benches) is judged on the extracted core, and the rest of the macro on its schematic. That
-run found two failures, both at ss: three of 20 mismatch samples of the split bench found the
-bitlines more than 20 mV apart when the second read began, and one of 30 offset samples had not
-resolved when it was read. Commit 95124c9 widened the equalizer and gave the offset bench 8 ns
-to decide; the split bench then ran all 12 first samples at ss and the offset bench all 24 first
-samples at ss (`signoff sim`, extracted core), but no whole CI run of 95124c9 was made. The model
-is not built. A row that is missed or not built stands in `signoff/pending` with its reason.
+The figures come from the CI run of 2026-12-26 at commit e6933ad (`.ci/run` in a fresh clone with an
+empty HOME, `signoff run` on both configurations), read from its run folders. haust_core is drawn
+and extracted (parasitics "c"), so every row on the core's benches (access, split, offset, wmargin,
+model and the macro benches) is judged on the extracted core, and the rest of the macro, with the
+controller's kit cells, on its schematic. The macro's configuration ended SIGNOFF OPEN with the two
+rows of `signoff/pending` missed, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in
+KLayout and Magic, an LVS match, the layout fault caught). The four planted faults were each caught
+by their row.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| access_fast | at most 4.0 ns | 2.22 ns | ss, fast mode | extracted core |
-| access_safe | at most 6.5 ns | 2.47 ns | ss, safe mode | extracted core |
-| split_fast | at least 90 mV | 466 mV (worst of the samples that ran) | fs | extracted core; 3 ss samples failed, see above |
-| sa_offset_sigma | at most 12 mV | 7.07 mV | ss (6.80 to 7.07 over the five corners) | extracted core; 1 ss sample failed, see above |
-| wake | at most 15 ns | 10.18 ns (8.96 at -40 C) | ss, 85 C | schematic, extracted core |
+| access_fast | at most 4.0 ns | 2.23 ns (1.20 at ff) | ss, fast mode | extracted core |
+| access_safe | at most 6.5 ns | 2.48 ns | ss, safe mode | extracted core |
+| split_fast | at least 90 mV | 471 mV (worst of 100 samples) | fs | extracted core |
+| sa_offset_sigma, core_offset_sigma | at most 12 mV | 8.74 mV (8.54 to 8.74 over the five corners) | tt, 30 samples | extracted core |
+| wake | at most 15 ns | 10.24 ns (9.02 at -40 C) | ss, 85 C | schematic, extracted core |
 | pd_current | at most 10 uA | 0.22 uA | ff | schematic, extracted core |
-| avg_current | at most 0.30 mA | 0.435 mA: **missed** | tt, fast mode | schematic, extracted core |
-| model_error | at most 10% | not built | | model |
+| avg_current | at most 0.30 mA | 0.434 mA: **missed** | tt, fast mode | schematic, extracted core |
+| model_error | at most 10% | 1.73% (0.53 to 1.73) | ff, fast mode | model against extracted core |
 | function_tt, function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic, extracted core |
 | function_reads | at least 768 bits | 768 bits | each run | |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | not built | | |
-| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, at least 0 ns, 0 | not built | | |
-| access_fast_stretch (stretch) | at most 3.0 ns | 2.22 ns (1.20 at the fastest) | ss | extracted core |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | 0, 6895, 0 | RTL | controller and model in Icarus |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, at least 0 ns, 0 | 0.00 ns, 0.00 ns, 0 | Liberty ss -40 C 1.60 V, ff 100 C 1.95 V | routed controller |
+| access_fast_stretch (stretch) | at most 3.0 ns | 2.23 ns | ss | extracted core |
 | read_snm (stretch) | at least 180 mV | 504 mV | ff, 1.62 V | schematic |
-| core_area (reported) | none | 4157 um2 | bounding box of haust_core | layout |
-| split_terms (project) | at least 2 | 2.06 | ss (2.06 to 3.73) | extracted core |
-| safe_over_fast (project) | at least 1.6 | 1.47: **missed** | fs (1.47 to 1.58) | extracted core |
-| swing_over_split (project) | at most 1.5 | 1.55: **missed** | ff (1.44 to 1.55) | extracted core |
-| write_margin (project) | at least 2 | 5.60 (worst of 20 samples) | fs | extracted core |
+| core_area (reported) | none | 4198 um2 | bounding box of haust_core | layout |
+| split_terms (project) | at least 2 | 2.04 | ss (2.04 to 3.63) | extracted core |
+| safe_over_fast (project) | at least 1.6 | 1.46: **missed** | fs (1.46 to 1.57) | extracted core |
+| swing_over_split (project) | at most 1.5 | 1.43 | ff (1.33 to 1.43) | extracted core |
+| write_margin (project) | at least 2 | 5.81 (worst of 20 samples) | fs | extracted core |
 | done_glitches (project) | 0 | 0 in each of 10 runs | five corners, both speeds | schematic, extracted core |
-| clk_to_wlen (project) | at most 0.8 ns | 0.57 ns | ss | schematic, extracted core |
+| clk_to_wlen (project) | at most 0.8 ns | 0.56 ns | ss | schematic, extracted core |
 | wl_clamp_ns, wl_rise_ns (project) | at most 0.5 ns, 0.2 ns | 0.36 ns, 0.13 ns | ss (clamp 0.23 ns at ff) | schematic |
 | decode_tt, decode_reads (project) | 0 bits, at least 256 | 0, 256 | tt | schematic, extracted core |
 | handshake_tt, handshake_reads (project) | 0 bits, at least 2 | 0, 2 | tt | schematic, extracted core |
+| duty_errors, duty_glitches (project) | 0, 0 | 0 of 288 bits, 0 | tt and ss | schematic, extracted core |
+| ctrl_lost_edges, ctrl_done_glitches (project) | 0, 0 | 0, 0 in 41 wake-ups each | ss and ff, -40 C and 85 C | controller netlist with the macro's loads |
+| wake_errors (project) | 0 | 0 in six wake-ups | ss, -40 C and 85 C | schematic, extracted core |
+| pwr_wake_ns, pwr_inrush_ma (project) | at most 8 ns, 2 mA | 7.55 ns, 1.68 mA | ss 85 C, ff | schematic |
 | avt (project) | at most 6.5 mV um | 6.16 mV um (highest of 10 samples) | tt | Monte Carlo of kit transistor pairs |
 
-In the same run the controller's bench gave 0 lost edges and 0 READY glitches in 41 wake-ups at
-ss and ff, each at -40 C and 85 C; the duty bench 0 of 288 bits wrong and 0 DONE glitches at tt;
-the power block PD to PGOOD in 7.51 ns at ss 85 C (pwr_wake_ns, at most 8 ns) and a peak current of
-1.66 mA at ff (pwr_inrush_ma, at most 2 mA); and the wake bench 0 wrong bits in its six wake-ups at
-both temperatures (wake_errors). The duty bench also read 0 of 288 bits wrong at ss. The SA offset sigma is at or just over the plan's 7 mV target at
-ss and fs on the extracted core, well inside the specification's 12 mV.
+The routed controller's slack is exactly zero at both corners because data reaches the input
+latches while they are open. Its binding paths at the slow corner are CLK to WLEN, 0.39 ns against
+0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is 0.5 to 1.7%
+faster than the transistors at every corner and speed. The datasheet gives the characteristics at
+every corner and the model's parameters.
 
-A checkerboard run took about 15 minutes of CPU in that run (plan: under 8 minutes), which stands
-in the pending list, and the whole `signoff run` of the macro took over 40 minutes on 8 cores with
-seven runs at once (45 minutes), past the 30 minutes that CI aims at. That run stopped after the
-macro's configuration failed, so signoff/haust_core.toml did not run in it. A fresh clone of
-commit b116151 then ran `make build` and `signoff run signoff/haust_core.toml` whole: SIGNOFF PASS,
-with zero DRC errors in KLayout and Magic, an LVS match, the layout fault caught, and
-core_offset_sigma 6.80 to 7.03 mV over the five corners (30 samples each, extracted, at most 12).
-At the same commit the split bench ran all 20 samples at ss (worst 573 mV) and the offset bench
-all 30 (sigma 7.11 mV) on the extracted core (`signoff sim`). The crossings of the operating ranges are in doc/crossings.md.
+The SA offset sigma of this run is 8.5 to 8.7 mV, against 6.8 to 7.1 mV in the CI run of 2c340c6,
+with the same seeds. Nothing in the SA changed between the two. The wider STOP pfet gives the
+extracted core three more devices, so every device after them takes a different draw of each seed;
+the earlier core gives 7.10 mV at tt with the same 30 seeds. A run of 120 samples of the present
+core at tt (`signoff sim signoff/haust.toml offset --corner tt --samples 120`, seeds 1 to 120) gives
+7.60 mV, so the 30 samples of CI sit on the high side of the plan's 7 mV target, and well inside
+the specification's 12 mV.
+
+### Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, and each was caught in
+the same CI run.
+
+| Patch | Block | Slip | Caught by |
+|---|---|---|---|
+| tests/faults/wl_clamp_ungated.patch | haust_wldrv (schematic) | one driver row without its CLAMP gating | wl_clamp_ns |
+| tests/faults/wl_driver_narrow.patch | haust_wldrv (schematic) | wordline pull-up 6 um in place of 12 um, which moves the model's t_wl from 0.509 to 0.528 ns at tt | wl_rise_ns (0.234 ns at ss) |
+| tests/faults/core_centroid_swap.patch | haust_core (drawn) | one cross-quad unit's gate on the wrong side | LVS of signoff/haust_core.toml |
+| tests/faults/ready_early.patch | rtl/haust_ctrl.sv | READY no longer waits for the done event to fall | logic_failures |
+
+### Run times
+
+Wall time of each run in the CI run of e6933ad, one ngspice thread a run and seven runs at once on
+8 cores. The spec checks of the macro took 57 minutes and the whole of CI about 66, against the 30
+minutes that CI aims at, which stands in the pending list.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| checker | 10 | 15.0 to 17.4 |
+| wake | 2 | 9.4 to 10.4 |
+| duty | 2 | 6.7 to 8.5 |
+| decode | 1 | 7.2 |
+| avgcur | 1 | 6.3 |
+| ctrlwake | 4 | 5.9 to 6.6 |
+| model | 10 | 4.3 to 5.9 |
+| access | 6 | 3.5 to 4.7 |
+| handshake | 1 | 3.3 |
+| pdcur | 1 | 2.0 |
+| flow | 1 | 0.9 |
+| pwr, wldrv | 3, 2 | 0.8 to 0.9 |
+| split, offset, wmargin | 105, 150, 40 | 0.1 to 0.5 |
+| ctrl, snm, avt | 1, 1, 10 | under 0.1 |
 
 ## Pins and host rules
 
@@ -99,7 +133,8 @@ SPD are set up 0.5 ns before CLK and held 0.1 ns after it.
 ## Using the project
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice, Yosys, Magic,
-netgen, KLayout (its Python module in `$PYTHON_EXE`) and the sky130A kit under `$PDK_ROOT`. Only a
+netgen, KLayout (its Python module in `$PYTHON_EXE`), Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
 in `signoff/pending`.
 
@@ -119,11 +154,11 @@ CI (`.ci/run`) installs what it uses, runs `make test`, then `make`, and prints 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device; `gen_*.py` type out the regular ones |
-| rtl/ | the access controller in SystemVerilog |
-| flow/ | the Yosys script and the writer of the controller's SPICE netlist |
+| rtl/ | the access controller and the macro's real-number model, in SystemVerilog |
+| flow/ | the Yosys script and the writer of the controller's SPICE netlist; the controller's OpenROAD flow script, its SDC and flow hooks |
 | layout/ | `core.py`, the klayout.db script that draws haust_core, and the script of its picture |
-| benches/ | ngspice decks, the stimulus generated by meas/stimulus.py, and the generators of the avt and charge decks |
-| meas/ | the measurement code that turns each bench's record into figures |
+| benches/ | ngspice decks, the model's block decks (benches/model/), the SystemVerilog testbenches of the controller and the model, the stimulus generated by meas/stimulus.py, and the generators of the avt and charge decks |
+| meas/ | the measurement code that turns each bench's record into figures, and the model and controller bench commands |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |

@@ -73,48 +73,132 @@ The rising edge of CLK closes them.
 5. The controller drops WLEN, precharge returns, RBL and the sense amplifiers reset, and DONE
    rises.
 
+![Two reads at tt](plots/cycle_tt.png)
+
+Two reads of words that differ in every bit, fast mode, CLK high 5 ns in a 10 ns cycle (access bench,
+tt, extracted core; `make plots`). DONE falls with WLEN, Q moves 1.5 ns after CLK, and DONE rises
+once the cycle has closed, about 5 ns after CLK at tt.
+
 ## Characteristics
 
-Figures from the CI run of 2026-12-25 at commit 2c340c6 (`signoff run signoff/haust.toml` in a
-fresh clone). The core (replica column, SAE driver and the 16 SAs) is drawn and extracted; the rest
-of the macro is its schematic. No figure comes from the model, which is not built yet. Corners: tt
-1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C.
+Figures from the CI run of 2026-12-26 at commit e6933ad (`.ci/run` in a fresh clone), unless a row
+says otherwise. The core (replica column, SAE driver and the 16 SAs) is drawn and extracted, and the
+rest of the macro, with the controller's kit cells, is its schematic. Corners: tt 1.8 V 27 C, ss
+1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C. Mismatch rows give the worst sample.
+
+| Parameter | Conditions | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|---|
+| Read access, CLK 50% to last Q 50% (ns) | fast mode | 1.51 | 2.23 | 1.20 | 1.88 | 1.77 | at most 4.0 |
+| Read access (ns) | safe mode | 1.74 | 2.48 | 1.41 | 2.19 | 1.97 | at most 6.5 |
+| Read access of the model (ns) | fast / safe | 1.55 / 1.78 | 2.30 / 2.56 | 1.21 / 1.42 | 1.93 / 2.23 | 1.80 / 2.00 | within 10% |
+| Bitline split at SAE (mV) | fast mode, 20 samples | 521 | 596 | 534 | 477 | 471 | at least 90 |
+| SA offset sigma (mV) | 30 samples | 8.74 | 8.66 | 8.61 | 8.54 | 8.73 | at most 12 |
+| Safe split over fast split | nominal | 1.50 | 1.57 | 1.51 | 1.54 | 1.46 | project target 1.6, not met |
+| Read swing over the split at SAE | nominal | 1.39 | 1.33 | 1.43 | 1.40 | 1.36 | project row: at most 1.5 |
+| Bits wrong, checkerboard, inverse and PD at 100 MHz | both speeds | 0 | 0 | 0 | 0 | 0 | 0 |
+| DONE glitches in the same runs | both speeds | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The safe-mode access at every corner comes from `signoff sim signoff/haust.toml access` at commit
+842bcb8, whose circuits are those of e6933ad (`make plots`); CI runs the safe mode at ss alone.
 
 | Parameter | Conditions | Value | Limit |
 |---|---|---|---|
-| Read access, CLK 50% to last Q 50% | fast mode, ss | 2.22 ns | at most 4.0 ns |
-| Read access | safe mode, ss | 2.47 ns | at most 6.5 ns |
-| Read access, fastest corner | fast mode, ff | 1.20 ns | |
-| CLK to WLEN at the wordline drivers | ss | 0.57 ns | |
-| Bitline split at SAE | fast mode, five corners, mismatch samples | 466 mV worst (fs) | at least 90 mV |
-| Safe split over fast split | five corners | 1.47 to 1.58 | project target 1.6, not met |
-| SA offset sigma | 30 mismatch samples at each of five corners | 6.80 to 7.07 mV | at most 12 mV |
-| Write wordline over the cell's write time | fs and ss, 20 samples each | 5.60 worst (fs) | project row: at least 2 |
-| Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 8.96 / 10.18 ns | at most 15 ns |
+| CLK to WLEN at the wordline drivers | ss, fast mode | 0.56 ns | project row: at most 0.8 ns |
+| Write wordline over the cell's write time | fs and ss, -40 C, 1.62 V, 20 samples each | 5.81 worst (fs) | project row: at least 2 |
+| Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.02 / 10.24 ns | at most 15 ns |
 | Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.22 uA | at most 10 uA |
-| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.435 mA | at most 0.30 mA: not met |
+| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.434 mA | at most 0.30 mA: not met |
 | Read static noise margin | ff, 1.62 V, 85 C | 504 mV | stretch: at least 180 mV |
-| Function: checkerboard, inverse and one PD cycle at 100 MHz | five corners, both speeds | 0 of 768 bits wrong, 0 DONE glitches in each run | 0 |
-| Core area | bounding box of the drawn haust_core | 4157 um2 | reported |
+| Core area | bounding box of the drawn haust_core | 4198 um2 | reported |
 
 The average current is over its limit; the design failure note "Average current over its limit"
-gives the charge of each block. In the same run three mismatch samples of the split bench and one
-of the offset bench at ss did not complete; the fixes of commit 95124c9 are described in the README.
+gives the charge of each block.
+
+The SA offset sigma above comes from the 30 samples that CI runs. The same bench with 120 samples
+at tt (`signoff sim`, seeds 1 to 120, commit e6933ad's circuits) gives 7.60 mV.
+
+## Timing model
+
+rtl/haust_model.sv is a real-number SystemVerilog model of the macro. It instantiates the access
+controller's RTL unchanged and models the rest of the cycle with measured delays. A read's access is
+
+    t_access = t_wl + (C_RBL (VDD - Vtrip) + Q_edge) / (N I_rcell) + t_sense
+
+where t_wl runs from CLK 50% to WL 50% through the controller's netlist, its VDDP buffer, the
+decoder and a wordline row, C_RBL is the replica bitline's capacitance in a read, Q_edge the charge
+that the precharge release and the replica wordline edges put on RBL while it is still at VDD, Vtrip
+the RBL level at the detector's trip, N the replica cells that pull RBL (8 fast, 4 safe), I_rcell one
+cell's current (harmonic mean over the swing), and t_sense the time from the trip to the last Q 50%.
+The model bench (`meas/model.py`) measures each term on small decks at the corner, runs the model in
+Icarus with them, and compares it with a write-read run of the whole macro. Every parameter takes a
+plusarg of its own name (for example `+t_wl_ns=0.82`), and the defaults are those of tt.
+
+| Corner | t_wl (ns) | C_RBL (fF) | Q_edge fast / safe (fC) | Vtrip (V) | I_rcell (uA) | t_sense fast (ns) | Model, fast / safe (ns) | Transistors, fast / safe (ns) | Error, worst (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.509 | 88.1 | 40.1 / 27.1 | 1.123 | 42.4 | 0.745 | 1.548 / 1.781 | 1.562 / 1.794 | 0.92 |
+| ss | 0.824 | 95.8 | 41.6 / 28.1 | 1.049 | 35.3 | 1.138 | 2.303 / 2.556 | 2.327 / 2.570 | 1.04 |
+| ff | 0.379 | 80.8 | 41.5 / 28.3 | 1.158 | 51.4 | 0.568 | 1.210 / 1.418 | 1.231 / 1.432 | 1.73 |
+| sf | 0.623 | 87.6 | 35.5 / 24.0 | 0.985 | 29.9 | 0.926 | 1.930 / 2.231 | 1.944 / 2.244 | 0.73 |
+| fs | 0.623 | 89.2 | 38.2 / 25.7 | 1.111 | 37.3 | 0.895 | 1.798 / 2.000 | 1.818 / 2.029 | 1.42 |
+
+Figures from the model bench in the CI run of e6933ad, extracted core; the row model_error allows 10%. The model is
+slightly fast at every corner: its sense deck resolves 13 to 26 ps sooner than the macro's own read,
+and at ff and fs its wordline deck is 7 to 13 ps sooner too. The detector trips at 0.58 to 0.69 of
+VDD, above the plan's VDD/2, because its ratioed pull-up is fully on through the read.
+
+## Controller
+
+The access controller (rtl/haust_ctrl.sv) is mapped to sky130_fd_sc_hd cells by Yosys for the
+transistor benches, and taken separately through the kit's stock OpenROAD flow (`flow/run_flow.sh`)
+for its timing and routing. The flow's netlist is not the one simulated on transistors: the flow
+sizes the CLK gates and adds hold buffers on the inputs, so its figures show that the constraints
+can be met, and the transistor benches judge the simulated netlist.
+
+| Check | Result | Limit |
+|---|---|---|
+| Controller's bench, failed checks | 0 of 6895 | 0 |
+| Unknown outputs after reset, Icarus | 0 | 0 |
+| Worst slack, Liberty ss -40 C 1.60 V, 5% derate | 0.00 ns (CLK to WLEN 0.39 ns against 0.4) | at least 0 |
+| Worst slack, Liberty ff 100 C 1.95 V, 5% derate | 0.00 ns | at least 0 |
+| Routing DRC and antenna violations | 0 | 0 |
+
+The SDC states CLK at 10 ns with a high time of 1 ns and of 9 ns, the host inputs set up 0.5 ns
+before CLK and held 0.1 ns after it, CLK to WLEN within 0.4 ns (the controller's share of the 0.8 ns
+budget at ss), and the done event, PGOOD and PD as asynchronous inputs. The controller's bench runs
+random reads and writes against a reference memory around the model, asserts the host rules from the
+CLK, PD and DONE edges, and runs the directed cases of the host rules, two of which break a rule on
+purpose and must raise exactly their own flag.
 
 ## Curves
 
+The plots are drawn by `make plots` from `signoff sim` runs at commit 842bcb8, whose circuits are
+those of the CI run above.
+
+![Read access across corners](plots/access_corners.png)
+
+Read access in both speeds at the five corners (access bench, extracted core).
+
+![Split across corners](plots/split_corners.png)
+
+Bitline split at SAE of a fast and then a safe read of row 15 at the five corners (split bench,
+nominal, extracted core).
+
 ![Fast read of row 15 at tt](plots/read_split_tt.png)
 
-Bitlines, RBL and SAE in a fast read (split bench, tt, nominal, schematic; `make plots`).
+Bitlines, RBL and SAE in a fast and then a safe read (split bench, tt, nominal, extracted core).
 
 ![Read butterfly at ff, 1.62 V](plots/read_butterfly_ff.png)
 
-Read butterfly of haust_bitcell (snm bench, ff, 1.62 V, 85 C, schematic; `make plots`).
+Read butterfly of haust_bitcell (snm bench, ff, 1.62 V, 85 C, schematic).
 
 ![Wake-up at ss](plots/wake_ss.png)
 
-VDDP and Q0 through PD and the first read after it (wake bench, ss, -40 C and 85 C, schematic;
-`make plots`).
+VDDP and Q0 through PD and the first read after it (wake bench, ss, -40 C and 85 C, extracted core).
+
+![Drawn core](plots/core_layout.png)
+
+The drawn haust_core (layout/core.py): replica column with its MIM load, the SAE driver and the 16
+SAs, each pair in common centroid with dummies.
 
 ## Power-down and wake-up
 
