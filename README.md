@@ -96,7 +96,7 @@ the same CI run.
 | Patch | Block | Slip | Caught by |
 |---|---|---|---|
 | tests/faults/wl_clamp_ungated.patch | haust_wldrv (schematic) | one driver row without its CLAMP gating | wl_clamp_ns |
-| tests/faults/wl_driver_narrow.patch | haust_wldrv (schematic) | wordline pull-up 6 um in place of 12 um, which moves the model's t_wl from 0.509 to 0.528 ns at tt | wl_rise_ns (0.234 ns at ss) |
+| tests/faults/wl_driver_narrow.patch | haust_wldrv (schematic) | wordline pull-up 6 um in place of 12 um; the model bench on a patched copy, run while the fault was built, moved t_wl from 0.509 to 0.528 ns at tt | wl_rise_ns (0.234 ns at ss in CI) |
 | tests/faults/core_centroid_swap.patch | haust_core (drawn) | one cross-quad unit's gate on the wrong side | LVS of signoff/haust_core.toml |
 | tests/faults/ready_early.patch | rtl/haust_ctrl.sv | READY no longer waits for the done event to fall | logic_failures |
 
