@@ -16,13 +16,7 @@ def main():
         if cycle.kind != "read":
             continue
         if cycle.note.startswith("measured"):
-            done = macro.done_edge(waves, schedule, cycle, vdd)
-            if done is None:
-                raise waveform.MeasError(f"read at {cycle.clk:.4g} s: no DONE before the next CLK")
-            word = macro.word_at(waves, done, vdd)
-            if word != cycle.data:
-                raise waveform.MeasError(f"read at {cycle.clk:.4g} s returned {word:#06x}, not {cycle.data:#06x}")
-            last = macro.last_q_edge(waves, cycle, previous, vdd, before=done)
+            done, last = macro.measured_read(waves, schedule, cycle, previous, vdd)
             wlen = waveform.first_crossing(waves.time, waves["v(xmacro.wlen)"], vdd / 2, "rise",
                                            cycle.clk, done, what="WLEN")
             access.append(last - cycle.clk50)

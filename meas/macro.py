@@ -47,6 +47,17 @@ def last_q_edge(waves, cycle, start_word, vdd, before):
     return last
 
 
+def measured_read(waves, schedule, cycle, start_word, vdd):
+    """DONE and the last Q edge of a read whose every bit moves, once its word is checked at DONE."""
+    done = done_edge(waves, schedule, cycle, vdd)
+    if done is None:
+        raise waveform.MeasError(f"read at {cycle.clk:.4g} s: no DONE before the next CLK")
+    word = word_at(waves, done, vdd)
+    if word != cycle.data:
+        raise waveform.MeasError(f"read at {cycle.clk:.4g} s returned {word:#06x}, not {cycle.data:#06x}")
+    return done, last_q_edge(waves, cycle, start_word, vdd, before=done)
+
+
 def compare_reads(waves, schedule, vdd):
     """Bits read wrong (Q sampled at DONE), Q bits that moved during writes, bits compared, DONEs missing."""
     wrong = hold = checked = missing = 0

@@ -141,13 +141,7 @@ def access(folder, vdd, vtrip):
     for cycle in plan.cycles:
         if cycle.kind != "read":
             continue
-        done = macro.done_edge(waves, plan, cycle, vdd)
-        if done is None:
-            raise waveform.MeasError(f"read at {cycle.clk:.4g} s: no DONE before the next CLK")
-        word = macro.word_at(waves, done, vdd)
-        if word != cycle.data:
-            raise waveform.MeasError(f"read at {cycle.clk:.4g} s returned {word:#06x}, not {cycle.data:#06x}")
-        last = macro.last_q_edge(waves, cycle, previous, vdd, before=done)
+        _, last = macro.measured_read(waves, plan, cycle, previous, vdd)
         line = waves[f"v(xmacro.wl{cycle.address})"]
         wordline = waveform.first_crossing(waves.time, line, vdd / 2, "rise", cycle.clk50, last,
                                            what=f"WL{cycle.address}")

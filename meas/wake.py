@@ -29,13 +29,7 @@ def main():
     # The wake-up time is that of the first wake-up, whose CLK comes 0.5 ns after PD falls.
     read = next(cycle for cycle in schedule.cycles if cycle.clk > pd_fall)
     previous = [cycle for cycle in schedule.cycles if cycle.clk < read.clk][-1].data
-    done = macro.done_edge(waves, schedule, read, vdd)
-    if done is None:
-        raise waveform.MeasError("no DONE after the first read of the wake-up")
-    word = macro.word_at(waves, done, vdd)
-    if word != read.data:
-        raise waveform.MeasError(f"the first read after wake-up returned {word:#06x}, not {read.data:#06x}")
-    last = macro.last_q_edge(waves, read, previous, vdd, before=done)
+    _, last = macro.measured_read(waves, schedule, read, previous, vdd)
 
     wrong, hold, checked, missing = macro.compare_reads(waves, schedule, vdd)
 
