@@ -132,14 +132,16 @@ the failing case, its severity, the fix taken into the design, and the run here 
        PGOOD; only WLEN waits for PGOOD. Note 'First CLK after PD lost near the PGOOD rise'.
      - ctrlwake bench, first CLK swept from 1 ns before to 1 ns after PGOOD in 41 wake-ups at ss -40
        C, ss 85 C and ff (rows ``ctrl_lost_edges``, ``ctrl_done_glitches``); wake bench with six
-       first-CLK times (row ``wake_errors``).
+       first-CLK times (row ``wake_errors``); ctrl bench, first CLK swept across the PGOOD rise of
+       the model in 0.25 ns steps and within 1 ps of it, each read compared (row ``logic_failures``).
    * - R17
      - DONE drops for 0.51 ns at ss at each CLK fall that follows an access ended with CLK high.
      - serious
      - READY comes from state alone (``idle & !start``). Note 'DONE glitch at the CLK fall after an
        access'.
      - DONE edges counted in every checker run (row ``done_glitches``); duty bench with CLK high 1
-       ns and 9 ns at tt and ss (rows ``duty_errors``, ``duty_glitches``, ``duty_reads``).
+       ns and 9 ns at tt and ss (rows ``duty_errors``, ``duty_glitches``, ``duty_reads``); ctrl
+       bench, CLK high 1 ns and 9 ns with every DONE edge counted (row ``logic_failures``).
    * - R18
      - The read swing is set by the rail, not by C_RBL/C_BL, so SPD moves the split by 1.06 to 1.23
        times.
@@ -219,10 +221,13 @@ the failing case, its severity, the fix taken into the design, and the run here 
      - DONE could rise before the cycle has closed.
      - serious
      - READY waits for the done event to fall (RBL above the trip, SAE low, bitlines restored).
-     - handshake bench (rows ``handshake_tt``, ``handshake_reads``); duty bench.
+     - handshake bench (rows ``handshake_tt``, ``handshake_reads``); duty bench; ctrl bench, CLK
+       raised straight from DONE, with the planted fault ready_early (READY no longer waiting for the
+       done event to fall) caught by row ``logic_failures``.
    * - R31
      - A first CLK within picoseconds of power-good races the wake-up DONE.
      - serious
      - The host gives a first CLK after every PD; the controller captures it whatever PGOOD does and
        starts on PGOOD; DONE stays low until that access completes.
-     - ctrlwake bench (rows ``ctrl_lost_edges``, ``ctrl_done_glitches``).
+     - ctrlwake bench (rows ``ctrl_lost_edges``, ``ctrl_done_glitches``); ctrl bench, first CLK
+       swept across the PGOOD rise and within 1 ps of it (row ``logic_failures``).
