@@ -13,5 +13,5 @@ it.
 The model marks the access undefined when any latch output moves between WLEN's rise and the done
 event: the word read goes to Q as unknown, and a write leaves both the old and the new address
 unknown. WE moving while the done event is still high makes Q unknown. With this the controller's
-bench reported 846 and 830 failures on the two scratch copies (`python3 meas/ctrl.py`), and none on
+bench reports 851 and 826 failures on the two scratch copies (`python3 meas/ctrl.py`, commit aaa76f1), and none on
 the controller as it is.
