@@ -111,6 +111,18 @@ def done_glitches(waves, marks, vdd, name="v(done)"):
     return count
 
 
+def read_back(name, schedule):
+    """Figures of a bench that writes words and reads them back: bits wrong, DONE edges, bits compared."""
+    vdd = waveform.env_float("SIGNOFF_VDD")
+    waves = load(name, schedule)
+    wrong, hold, checked, missing = compare_reads(waves, schedule, vdd)
+
+    waveform.emit("errors", wrong + hold)
+    waveform.emit("missing_done", missing)
+    waveform.emit("done_glitches", done_glitches(waves, boundaries(schedule), vdd))
+    waveform.emit("bits_checked", checked)
+
+
 def run(name, measure):
     """Runs a measurement and ends a failed one with a one-line error."""
     try:

@@ -99,6 +99,28 @@ def decode():
     return Schedule("decode", cycles[-1].clk + PERIOD, cycles, pd=[(None, wake)])
 
 
+# Write-pattern bench: words whose neighbouring bits are mostly equal, so that runs of columns
+# pull the same bitline down side by side. Each is written over 0x0000, over 0xFFFF and over its
+# own inverse, and read back.
+PATTERN = 0x16F4
+
+
+def wpattern():
+    wake = 2e-9
+    first = wake + PD_FIRST_CLK
+    inverse = PATTERN ^ MASK
+    steps = [
+        ("write", 5, MASK), ("write", 12, MASK),
+        ("write", 10, PATTERN), ("write", 5, inverse), ("write", 3, inverse), ("write", 12, PATTERN),
+        ("read", 10, PATTERN), ("read", 5, inverse), ("read", 3, inverse), ("read", 12, PATTERN),
+        ("write", 10, inverse), ("write", 5, PATTERN),
+        ("read", 10, inverse), ("read", 5, PATTERN),
+    ]
+    cycles = [Cycle(first, *steps[0], note="first after PD")]
+    cycles += _sequence(first + WAKE_WAIT, steps[1:])
+    return Schedule("wpattern", cycles[-1].clk + PERIOD, cycles, pd=[(None, wake)])
+
+
 def access():
     wake = 2e-9
     first = wake + WAKE_WAIT
@@ -233,7 +255,7 @@ def ctrlwake_spice():
 
 
 SCHEDULES = {"checker": checker, "decode": decode, "access": access, "avgcur": avgcur,
-             "wake": wake, "pdcur": pdcur, "duty": duty}
+             "wake": wake, "pdcur": pdcur, "duty": duty, "wpattern": wpattern}
 
 
 # Handshake bench: CLK follows DONE through a buffer, so the host register's inputs change by

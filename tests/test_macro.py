@@ -143,11 +143,25 @@ def test_average_current(tmp_path):
     assert figures["errors"] == 0
 
 
+@pytest.mark.parametrize("case, errors", [
+    ("macro_wpattern_good.dat", 0),
+    ("macro_wpattern_flip.dat", 1),
+    ("macro_wpattern_hold.dat", 16),    # a write that moves every Q bit
+])
+def test_write_pattern(tmp_path, case, errors):
+    code, figures, _ = run("wpattern.py", "wpattern", case, tmp_path)
+    assert code == 0
+    assert figures["errors"] == errors
+    assert figures["missing_done"] == 0 and figures["done_glitches"] == 0
+    assert figures["bits_checked"] == 96
+
+
 SCRIPTS = [("checker.py", "checker", "macro_checker_good.dat"), ("access.py", "access", "macro_access_late0.dat"),
            ("wake.py", "wake", "macro_wake_good.dat"), ("pdcur.py", "pdcur", "macro_pdcur_good.dat"),
            ("avgcur.py", "avgcur", "macro_avgcur_good.dat"), ("duty.py", "duty", "macro_duty_good.dat"),
            ("ctrlwake.py", "ctrlwake", "macro_ctrlwake_good.dat"),
-           ("handshake.py", "handshake", "macro_handshake_good.dat")]
+           ("handshake.py", "handshake", "macro_handshake_good.dat"),
+           ("wpattern.py", "wpattern", "macro_wpattern_good.dat")]
 
 
 def one_line_error(stderr, bench):

@@ -243,6 +243,13 @@ def main():
         extra={"i(vdd)": lambda t: -0.25e-3 if window[0] - 1e-9 <= t <= window[1] + 1e-9 else -5e-3},
         steps=[window[0] - 1e-9, window[1] + 1e-9 + 1e-12])
 
+    wpattern = stimulus.wpattern()
+    reads = [index for index, cycle in enumerate(wpattern.cycles) if cycle.kind == "read"]
+    writes = [index for index, cycle in enumerate(wpattern.cycles) if cycle.kind == "write"]
+    cases["macro_wpattern_good.dat"] = record(wpattern, flat(1.5e-9))
+    cases["macro_wpattern_flip.dat"] = record(wpattern, flat(1.5e-9), faults={("flip", reads[1])})
+    cases["macro_wpattern_hold.dat"] = record(wpattern, flat(1.5e-9), faults={("hold", writes[-1])})
+
     cases["macro_handshake_good.dat"] = handshake()
     cases["macro_handshake_flip.dat"] = handshake(flip_read=2)
 
