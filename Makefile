@@ -1,9 +1,9 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-# A whole-macro run holds about 2.7 GB in ngspice, so the runs at once are at most
-# (MemAvailable - 4 GB) / 2.7 GB, and at most the cores.
-JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {n = int(($$2 / 1048576 - 4) / 2.7); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)
+# A whole-macro run holds about 3.1 GB in ngspice with the core extracted, so the runs at once are
+# at most (MemAvailable - 4 GB) / 3.1 GB, and at most the cores.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {n = int(($$2 / 1048576 - 4) / 3.1); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
