@@ -128,7 +128,10 @@ minutes that CI aims at, which stands in the pending list.
 The HAUST datasheet gives the pins, the operating conditions, the host rules and the cycle. In
 short: CLK rises only while DONE is high, the host gives a first CLK after every PD (from 0.5 ns
 after PD falls, at any moment of the wake-up), PD rises only while DONE is high, and A, WE, D and
-SPD are set up 0.5 ns before CLK and held 0.1 ns after it.
+SPD are set up 0.5 ns before CLK and held after it. The 0.1 ns hold is met by the hold buffers of
+the routed controller (STA at both corners). The Yosys netlist that the transistor benches simulate
+has none, and with a 0.1 ns hold it fails at ss, 1.62 V, -40 C, so those benches hold the inputs
+1 ns after CLK.
 
 ## Using the project
 

@@ -45,7 +45,10 @@ The rising edge of CLK closes them.
 - CLK rises only while DONE is high. DONE falls once the edge is accepted and rises again when Q
   has settled (reads) or the word is written (writes), and the bitlines, the replica bitline and
   the sense path are restored. A host can raise CLK as soon as DONE rises.
-- A, WE, D and SPD are stable 0.5 ns before CLK rises and are held 0.1 ns after it.
+- A, WE, D and SPD are stable 0.5 ns before CLK rises and are held after it. The 0.1 ns hold is
+  met by the hold buffers of the routed controller (STA at both corners). The Yosys netlist that
+  the transistor benches simulate has none, and with a 0.1 ns hold it fails at ss, 1.62 V, -40 C,
+  so those benches hold the inputs 1 ns after CLK.
 - PD rises only while DONE is high, and after a CLK rise PD stays low until DONE has fallen and
   risen again. CLK never rises together with PD or while PD is high.
 - CLK is low when PD falls. The host gives a first CLK after every PD, at any moment from 0.5 ns
@@ -163,7 +166,8 @@ can be met, and the transistor benches judge the simulated netlist.
 | Routing DRC and antenna violations | 0 | 0 |
 
 The SDC states CLK at 10 ns with a high time of 1 ns and of 9 ns, the host inputs set up 0.5 ns
-before CLK and held 0.1 ns after it, CLK to WLEN within 0.4 ns (the controller's share of the 0.8 ns
+before CLK and held 0.1 ns after it (a hold met by the routed controller's hold buffers, not by the
+simulated Yosys netlist), CLK to WLEN within 0.4 ns (the controller's share of the 0.8 ns
 budget at ss), and the done event, PGOOD and PD as asynchronous inputs. The controller's bench runs
 random reads and writes against a reference memory around the model, asserts the host rules from the
 CLK, PD and DONE edges, and runs the directed cases of the host rules, two of which break a rule on
