@@ -131,6 +131,8 @@ ENABLE_NAND = (2.0, 2.0)
 ENABLE_INVERTER = (4.0, 7.0)
 STEER_W = 2.0
 SINK_W = 2.0
+HOLD_W = 0.75
+HOLD_REASON = "holds the bitline within 0.21 V of VDDP while the written cell drains it, at ff and at ss, 1.98 V, 85 C (wmargin bench, held_drop_mv); 0.30 V at 0.5 um"
 
 
 def write_column():
@@ -142,6 +144,15 @@ def write_column():
                     "the access device, not the driver, sets the write time (wmargin bench)"))
     body.append(fet("xblb", "n", "BLB", "SBLB", "SINK", "VSS", STEER_W, "as xbl"))
     body.append(fet("xsink", "n", "SINK", "EN", "VSS", "VSS", SINK_W, "as xbl"))
+
+    body += ["", "* HOLD",
+             "* Each pfet holds its bitline at VDDP while the opposite one is pulled low. Without it the",
+             "* written cell drains that bitline through its own access device, as in a read, and can",
+             "* then no longer be pulled over. Gated by the opposite select, it is off in reads."]
+    body += inverter("xhbl", "SBLB", "HBL", "VDDP", 0.42, 0.42, "settles before WLEN")
+    body += inverter("xhblb", "SBL", "HBLB", "VDDP", 0.42, 0.42, "settles before WLEN")
+    body.append(fet("xhold_bl", "p", "BL", "HBL", "VDDP", "VDDP", HOLD_W, HOLD_REASON))
+    body.append(fet("xhold_blb", "p", "BLB", "HBLB", "VDDP", "VDDP", HOLD_W, "as xhold_bl"))
     return subckt("haust_wcol", ["D", "WEB", "EN", "BL", "BLB", "VDDP", "VSS"], body)
 
 

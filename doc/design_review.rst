@@ -231,3 +231,8 @@ the failing case, its severity, the fix taken into the design, and the run here 
        starts on PGOOD; DONE stays low until that access completes.
      - ctrlwake bench (rows ``ctrl_lost_edges``, ``ctrl_done_glitches``); ctrl bench, first CLK
        swept across the PGOOD rise and within 1 ps of it (row ``logic_failures``).
+   * - R32
+     - The written cell drains the floating unwritten bitline: 48 bits lost at ss, 1.98 V, 85 C.
+     - serious
+     - A pfet per bitline, gated by the opposite select, holds it at VDDP.
+     - wpattern rows ``write_pattern``, ``write_pattern_mismatch``.

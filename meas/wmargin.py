@@ -43,10 +43,16 @@ def main():
     if write <= 0:
         raise waveform.MeasError(f"the cell flipped at {flipped:.4g} s, before WL15 rose at {opened:.4g} s")
 
+    # BLB0 is the bitline the write leaves high, which the written cell drains as in a read.
+    held = waves["v(blb0)"][(time >= opened) & (time <= closed)]
+    if held.size == 0:
+        raise waveform.MeasError("no sample of BLB0 while WL15 is open")
+
     pulse = closed - opened
     waveform.emit("pulse_ps", pulse * 1e12)
     waveform.emit("write_ps", write * 1e12)
     waveform.emit("pulse_over_write", pulse / write)
+    waveform.emit("held_drop_mv", (vdd - held.min()) * 1e3)
     waveform.emit("restore_ps", restore_time(time, waves["v(bl0)"], waves["v(blb0)"], release, vdd) * 1e12)
 
 

@@ -176,7 +176,36 @@ def pwr_cases():
     write("pwr_garbled.dat", pwr_signals(), PWR_END, cut=lambda text: text.replace("e-08", "e-0B", 1))
 
 
+# WMARGIN
+# WLEN passes 50% at 0.35 and 4.35 ns, WL15 at 0.45 and 2.45 ns: a 2.0 ns pulse. Q - QB crosses 0 at
+# 1.0 ns, 0.55 ns after WL15, so the pulse is 3.636 write times. BLB0 sags to 1.5 V at 0.8 ns, 300 mV
+# below VDD, while WL15 is open; its 1.0 V dip at 3.0 ns comes after WL15 has closed. BL0 is back
+# within 10 mV of BLB0 at 4.9 ns, 0.55 ns after WLEN falls.
+
+WMARGIN_END = 6 * NS
+
+
+def wmargin_signals(flips=True):
+    low = 0.0 if flips else 1.2
+    return {
+        "v(wlen)": ramps((0, 0), (0.3 * NS, 0), (0.4 * NS, VDD), (4.3 * NS, VDD), (4.4 * NS, 0)),
+        "v(wl15)": ramps((0, 0), (0.4 * NS, 0), (0.5 * NS, VDD), (2.4 * NS, VDD), (2.5 * NS, 0)),
+        "v(bl0)": ramps((0, VDD), (0.45 * NS, VDD), (0.65 * NS, 0), (4.4 * NS, 0), (4.9 * NS, VDD)),
+        "v(blb0)": ramps((0, VDD), (0.45 * NS, VDD), (0.8 * NS, 1.5), (1.2 * NS, VDD), (2.9 * NS, VDD),
+                         (3.0 * NS, 1.0), (3.1 * NS, VDD)),
+        "v(xcell15.q)": ramps((0, VDD), (0.5 * NS, VDD), (1.5 * NS, low)),
+        "v(xcell15.qb)": ramps((0, 0), (0.5 * NS, 0), (1.5 * NS, VDD - low)),
+    }
+
+
+def wmargin_cases():
+    write("wmargin_known.dat", wmargin_signals(), WMARGIN_END)
+    write("wmargin_unwritten.dat", wmargin_signals(flips=False), WMARGIN_END)
+    write("wmargin_garbled.dat", wmargin_signals(), WMARGIN_END, cut=lambda text: text.replace("e-09", "e-0G", 1))
+
+
 if __name__ == "__main__":
     wldrv_cases()
     outlatch_cases()
     pwr_cases()
+    wmargin_cases()

@@ -65,7 +65,7 @@ The rising edge of CLK closes them.
 1. CLK rises. The input latches close, WLEN rises through one controller gate and its VDDP buffer,
    precharge lets go and DONE falls.
 2. The selected wordline and the replica wordlines rise. On a write the write drivers pull one
-   bitline of each column to 0 V.
+   bitline of each column to 0 V and hold the other at VDDP.
 3. On a read RBL falls. At the detector's trip SAE fires all 16 sense amplifiers and STOP closes
    the wordlines: the isolation pfets turn off with SAE, and the latch tails turn on two stages
    later, so each latch resolves on its own nodes. RBL is then pulled to ground. On a write the
