@@ -111,6 +111,18 @@ def done_glitches(waves, marks, vdd, name="v(done)"):
     return count
 
 
+def slowest_done(waves, schedule, vdd):
+    """Longest CLK 50% to DONE 50% of the accesses that raised DONE, leaving out wake-ups."""
+    delays = []
+    for cycle in schedule.cycles:
+        done = done_edge(waves, schedule, cycle, vdd)
+        if done is not None and not cycle.note.startswith("first after PD"):
+            delays.append(done - cycle.clk50)
+    if not delays:
+        raise waveform.MeasError("no access outside a wake-up raised DONE")
+    return max(delays)
+
+
 def read_back(name, schedule):
     """Figures of a bench that writes words and reads them back: bits wrong, DONE edges, bits compared."""
     vdd = waveform.env_float("SIGNOFF_VDD")
@@ -121,6 +133,7 @@ def read_back(name, schedule):
     waveform.emit("missing_done", missing)
     waveform.emit("done_glitches", done_glitches(waves, boundaries(schedule), vdd))
     waveform.emit("bits_checked", checked)
+    waveform.emit("slowest_done_ns", slowest_done(waves, schedule, vdd) * 1e9)
 
 
 def run(name, measure):

@@ -154,6 +154,9 @@ def test_write_pattern(tmp_path, case, errors):
     assert figures["errors"] == errors
     assert figures["missing_done"] == 0 and figures["done_glitches"] == 0
     assert figures["bits_checked"] == 96
+    # A read's DONE rises 0.8 ns after its last Q edge, which ends 1.525 ns after CLK, and each
+    # ramp is 50 ps; a write's DONE comes sooner.
+    assert figures["slowest_done_ns"] == pytest.approx(1.525 + 0.8 + 0.025, abs=0.002)
 
 
 SCRIPTS = [("checker.py", "checker", "macro_checker_good.dat"), ("access.py", "access", "macro_access_late0.dat"),
