@@ -52,8 +52,9 @@ The hold's width sets how far the written cell can still pull its bitline down (
 | 0.75 um | 203 mV | 191 mV | 175 mV | 212 mV | 901 ps |
 
 The write time hardly depends on the hold, because the long access device on the low side sets it.
-We took 0.75 um, which keeps the bitline within 0.22 V of VDDP at these corners for about 1 fF more
-on each bitline. A first trial with two series pfets gated by WEB and the opposite data held the
+We took 0.75 um, which keeps the bitline within 0.22 V of VDDP at these corners. It adds one pfet
+drain to each bitline, and the read figures of the CI run of 762c6ef (access and split at the five
+corners) are within 0.01 ns and 1 mV of those before the hold. A first trial with two series pfets gated by WEB and the opposite data held the
 bitline as well in the wmargin bench, but put 32 more gates on WEB.
 
 The hold adds 0.14 pC to a write and a read at tt (charge bench, `make charge`, extracted core,
