@@ -97,7 +97,9 @@ xmodel7 MODEL6 0 0 VDD VDD DONE_EV sky130_fd_sc_hd__buf_1
 cdone_ev DONE_EV 0 8f
 
 .save v(CLK) v(PD) v(PGOOD) v(WLEN) v(READY) v(DONE_EV) v(xctrl.start) v(xctrl.woken) v(xctrl.low_seen)
-.tran 0.02n {t_stop}
+* The step may grow to 0.1 ns between edges, where the controller holds its state; the record is
+* written on the 20 ps grid below.
+.tran 0.02n {t_stop} 0 0.1n
 
 .control
 run
