@@ -3,6 +3,8 @@ HAUST CLK raised straight from DONE by a registered host
 .include build/host_cells.spice
 .include benches/stim/state.inc
 .include benches/stim/handshake.inc
+* The operating point starts with gmin stepping, as in benches/macro.inc.
+.option noopiter
 .param spd=1
 
 * SUPPLIES AND MODE

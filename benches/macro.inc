@@ -1,3 +1,9 @@
+* OPERATING POINT
+* At this size the plain Newton start of the operating point fails after its 100 iterations and
+* ngspice falls back to gmin stepping; starting with gmin stepping reaches the same point without
+* the failed iterations.
+.option noopiter
+
 * SUPPLIES AND MODE
 vdd VDD 0 {vdd}
 vddc VDDC 0 {vdd}
