@@ -1,6 +1,11 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
+# A whole-macro ngspice run spends its first minutes expanding the kit's binned model cards for each
+# of its 4,100 transistors, in small allocations over a heap of about 4 GB. Huge pages for glibc's
+# heap and a larger heap step make that expansion about a quarter faster; the simulation is the same.
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1:glibc.malloc.top_pad=268435456
+
 # A whole-macro run holds about 3.1 GB in ngspice with the core extracted, so the runs at once are
 # at most (MemAvailable - 4 GB) / 3.1 GB, and at most the cores.
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {n = int(($$2 / 1048576 - 4) / 3.1); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)
