@@ -11,7 +11,9 @@ vspd SPD_host 0 {spd*vdd}
 rspd SPD_host SPD 100
 
 * MACRO
-* Latches and cells start from .ic, never from the operating point; the controller's own are in its netlist.
+* Latches and cells start from a set state, never from the operating point: the output latches and
+* the controller's (in its netlist) from .ic, the array's cells from a conductance to 0 V that only the
+* operating point and the first 20 ps see (why, in meas/stimulus.py).
 .include benches/stim/state.inc
 xmacro CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE SPD PD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE VDD VDDC 0 haust
 

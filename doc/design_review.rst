@@ -182,8 +182,9 @@ the failing case, its severity, the fix taken into the design, and the run here 
    * - R24
      - Latches start from the operating point.
      - minor
-     - Every whole-macro bench starts the controller's latches, the Q latches and the array from
-       .ic.
+     - Every whole-macro bench starts the controller's latches and the Q latches from .ic on one
+       node each, and the array's cells from a conductance to 0 V that only the operating point
+       and the first 20 ps see.
      - benches/stim/state.inc, included by benches/macro.inc.
    * - R25
      - The measurement code accepts repeated time stamps and a truncated record.

@@ -257,12 +257,14 @@ def main():
         for label, kind, nodes in instances:
             out.write(f"{label} {' '.join(nodes)} {kind}\n")
 
-        # Every latch and flop starts with Q low, from .ic rather than the operating point.
+        # Every latch and flop starts with Q low, from .ic rather than the operating point. One
+        # node a latch is set, the one opposite to Q; the other follows through the latch, and
+        # ngspice pays for each set node in every iteration of the operating point.
         starts = []
         for label, kind, _ in instances:
             if SEQUENTIAL.match(kind):
-                opposite, same = storage_nodes(kind, kit[kind][1], kit[kind][0])
-                starts.append(f"v({label}.{opposite})={{vdd}} v({label}.{same})=0")
+                opposite, _ = storage_nodes(kind, kit[kind][1], kit[kind][0])
+                starts.append(f"v({label}.{opposite})={{vdd}}")
         for start in range(0, len(starts), 4):
             out.write(".ic " + " ".join(starts[start:start + 4]) + "\n")
         out.write(f".ends {TOP}\n\n")
