@@ -33,7 +33,7 @@ periphery off while the array keeps its data. DONE tells the host that the macro
 
 ## Results
 
-The figures come from the CI run of 2026-12-26 at commit e6933ad (`.ci/run` in a fresh clone with an
+The figures come from the CI run of 2026-12-27 at commit ba07cd8 (`.ci/run` in a fresh clone with an
 empty HOME, `signoff run` on both configurations), read from its run folders. haust_core is drawn
 and extracted (parasitics "c"), so every row on the core's benches (access, split, offset, wmargin,
 model and the macro benches) is judged on the extracted core, and the rest of the macro, with the
@@ -48,10 +48,10 @@ by their row.
 | access_safe | at most 6.5 ns | 2.48 ns | ss, safe mode | extracted core |
 | split_fast | at least 90 mV | 471 mV (worst of 100 samples) | fs | extracted core |
 | sa_offset_sigma, core_offset_sigma | at most 12 mV | 8.74 mV (8.54 to 8.74 over the five corners) | tt, 30 samples | extracted core |
-| wake | at most 15 ns | 10.24 ns (9.02 at -40 C) | ss, 85 C | schematic, extracted core |
+| wake | at most 15 ns | 10.29 ns (9.05 at -40 C) | ss, 85 C | schematic, extracted core |
 | pd_current | at most 10 uA | 0.22 uA | ff | schematic, extracted core |
-| avg_current | at most 0.30 mA | 0.434 mA: **missed** | tt, fast mode | schematic, extracted core |
-| model_error | at most 10% | 1.73% (0.53 to 1.73) | ff, fast mode | model against extracted core |
+| avg_current | at most 0.30 mA | 0.441 mA: **missed** | tt, fast mode | schematic, extracted core |
+| model_error | at most 10% | 1.74% (0.56 to 1.74) | ff, fast mode | model against extracted core |
 | function_tt, function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic, extracted core |
 | function_reads | at least 768 bits | 768 bits | each run | |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | 0, 6895, 0 | RTL | controller and model in Icarus |
@@ -62,7 +62,10 @@ by their row.
 | split_terms (project) | at least 2 | 2.04 | ss (2.04 to 3.63) | extracted core |
 | safe_over_fast (project) | at least 1.6 | 1.46: **missed** | fs (1.46 to 1.57) | extracted core |
 | swing_over_split (project) | at most 1.5 | 1.43 | ff (1.33 to 1.43) | extracted core |
-| write_margin (project) | at least 2 | 5.81 (worst of 20 samples) | fs | extracted core |
+| write_margin (project) | at least 2 | 5.65 (worst of 20 samples) | fs | extracted core |
+| write_pattern (project) | 0 bits | 0 bits in each of 12 runs | tt, ss and ff, each at 1.62 and 1.98 V and at -40 and 85 C | schematic, extracted core |
+| write_pattern_mismatch (project) | 0 bits | 0 bits in each of 6 samples | ff | schematic, extracted core |
+| write_pattern_reads (project) | at least 96 bits | 96 bits | each of the 12 runs | |
 | done_glitches (project) | 0 | 0 in each of 10 runs | five corners, both speeds | schematic, extracted core |
 | clk_to_wlen (project) | at most 0.8 ns | 0.56 ns | ss | schematic, extracted core |
 | wl_clamp_ns, wl_rise_ns (project) | at most 0.5 ns, 0.2 ns | 0.36 ns, 0.13 ns | ss (clamp 0.23 ns at ff) | schematic |
@@ -71,12 +74,12 @@ by their row.
 | duty_errors, duty_glitches (project) | 0, 0 | 0 of 288 bits, 0 | tt and ss | schematic, extracted core |
 | ctrl_lost_edges, ctrl_done_glitches (project) | 0, 0 | 0, 0 in 41 wake-ups each | ss and ff, -40 C and 85 C | controller netlist with the macro's loads |
 | wake_errors (project) | 0 | 0 in six wake-ups | ss, -40 C and 85 C | schematic, extracted core |
-| pwr_wake_ns, pwr_inrush_ma (project) | at most 8 ns, 2 mA | 7.55 ns, 1.68 mA | ss 85 C, ff | schematic |
+| pwr_wake_ns, pwr_inrush_ma (project) | at most 8 ns, 2 mA | 7.60 ns, 1.70 mA | ss 85 C, ff | schematic |
 | avt (project) | at most 6.5 mV um | 6.16 mV um (highest of 10 samples) | tt | Monte Carlo of kit transistor pairs |
 
 The routed controller's slack is exactly zero at both corners because data reaches the input
 latches while they are open. Its binding paths at the slow corner are CLK to WLEN, 0.39 ns against
-0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is 0.5 to 1.7%
+0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is 0.6 to 1.7%
 faster than the transistors at every corner and speed. The datasheet gives the characteristics at
 every corner and the model's parameters.
 
@@ -102,26 +105,31 @@ the same CI run.
 
 ### Run times
 
-Wall time of each run in the CI run of e6933ad, one ngspice thread a run and seven runs at once on
-8 cores. The spec checks of the macro took 57 minutes and the whole of CI about 66, against the 30
-minutes that CI aims at, which stands in the pending list.
+Wall time of each run in the CI run of ba07cd8, one ngspice thread a run and six runs at once on
+8 cores (the runs at once are capped by memory, about 3.1 GB a whole-macro run). The macro's spec
+checks took 142 minutes, against the 30 minutes that CI aims at, which stands in the pending list.
+Whole-macro benches start the operating point with gmin stepping and the array's cells from a gated
+conductance rather than .ic, which took the operating point of the access deck at tt, run alone,
+from about 490 s to 19 s (design failure note 'CI ran past its time limit'); what remains is the
+transient, about 24 ms an iteration for the 4,100 kit transistors.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| checker | 10 | 15.0 to 17.4 |
-| wake | 2 | 9.4 to 10.4 |
-| duty | 2 | 6.7 to 8.5 |
-| decode | 1 | 7.2 |
-| avgcur | 1 | 6.3 |
-| ctrlwake | 4 | 5.9 to 6.6 |
-| model | 10 | 4.3 to 5.9 |
-| access | 6 | 3.5 to 4.7 |
-| handshake | 1 | 3.3 |
-| pdcur | 1 | 2.0 |
-| flow | 1 | 0.9 |
-| pwr, wldrv | 3, 2 | 0.8 to 0.9 |
-| split, offset, wmargin | 105, 150, 40 | 0.1 to 0.5 |
-| ctrl, snm, avt | 1, 1, 10 | under 0.1 |
+| checker | 10 | 27.4 to 35.3 |
+| wake | 2 | 15.1 to 16.6 |
+| duty | 2 | 12.5 to 13.4 |
+| decode | 1 | 12.6 |
+| wpattern | 18 | 4.6 to 11.9 |
+| ctrlwake | 4 | 6.9 to 11.5 |
+| model | 10 | 7.2 to 8.5 |
+| avgcur | 1 | 8.2 |
+| access | 6 | 6.2 to 6.7 |
+| handshake | 1 | 6.0 |
+| flow | 1 | 2.4 |
+| pdcur | 1 | 2.1 |
+| pwr, wldrv | 3, 2 | 1.5 to 1.9 |
+| split, offset, wmargin | 105, 150, 40 | 0.2 to 1.7 |
+| ctrl, snm, avt | 1, 1, 10 | under 0.2 |
 
 ## Pins and host rules
 
