@@ -107,7 +107,8 @@ the same CI run.
 
 Wall time of each run in the CI run of ba07cd8, one ngspice thread a run and six runs at once on
 8 cores (the runs at once are capped by memory, about 3.1 GB a whole-macro run). The macro's spec
-checks took 142 minutes, against the 30 minutes that CI aims at, which stands in the pending list.
+checks took 142 minutes and the whole of CI 159, against the 30 minutes that CI aims at, which
+stands in the pending list.
 Whole-macro benches start the operating point with gmin stepping and the array's cells from a gated
 conductance rather than .ic, which took the operating point of the access deck at tt, run alone,
 from about 490 s to 19 s (design failure note 'CI ran past its time limit'); what remains is the
