@@ -46,7 +46,9 @@ Each was run on the avgcur bench at tt and measured per block on the charge benc
 ## Status
 
 The row stays open at 0.370 mA on the schematic. With the core extracted the macro draws 0.435 mA
-(CI run of commit 2c340c6): the drawn sense-enable, ISO, SAET and STOP nets carry several times
+(CI run of commit 2c340c6), and 0.441 mA in the CI run of ba07cd8, after the write driver's bitline
+hold added 0.14 pC a write-read pair (charge bench; note 'Writes lost bits: the unwritten bitline
+floated'). The drawn sense-enable, ISO, SAET and STOP nets carry several times
 their wire estimates, and each switches on every read. The remaining charge sits in loads that the present blocks need:
 the 16 bitlines of a write, the SA latch nodes of a read, 16 Q pins, a STOP net that reaches every
 wordline row, and wordlines made heavy by the long access devices that the split rows ask for.
