@@ -34,11 +34,30 @@ build/haust_core.gds: layout/core.py cells/haust_bitcell.spice cells/haust_repli
 	mkdir -p build
 	$(PYTHON_EXE) layout/core.py $@
 
+# The drawn core's own sign-off runs small offset decks only. Where the cores outnumber the macro's
+# jobs, it runs beside the other sign-offs on the cores left over, and its log follows theirs.
+SIDE_CONFIG := signoff/haust_core.toml
+SIDE_JOBS ?= $(shell echo $$(( $$(nproc) - $(JOBS) )))
+
 signoff: build
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	@if [ $(SIDE_JOBS) -gt 0 ]; then \
+		echo "signoff run $(SIDE_CONFIG) -j $(SIDE_JOBS), beside the others; its log follows theirs"; \
+		signoff run $(SIDE_CONFIG) -j $(SIDE_JOBS) > build/side_signoff.log 2>&1 & side=$$!; \
+		status=0; \
+		for config in $(filter-out $(SIDE_CONFIG),$(SIGNOFF_CONFIGS)); do \
+			echo "signoff run $$config"; \
+			signoff run $$config -j $(JOBS) || status=1; \
+		done; \
+		wait $$side || status=1; \
+		echo "signoff run $(SIDE_CONFIG)"; \
+		cat build/side_signoff.log; \
+		exit $$status; \
+	else \
+		for config in $(SIGNOFF_CONFIGS); do \
+			echo "signoff run $$config"; \
+			signoff run $$config -j $(JOBS) || exit 1; \
+		done; \
+	fi
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest numpy
