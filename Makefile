@@ -34,23 +34,29 @@ build/haust_core.gds: layout/core.py cells/haust_bitcell.spice cells/haust_repli
 	mkdir -p build
 	$(PYTHON_EXE) layout/core.py $@
 
-# The drawn core's own sign-off runs small offset decks only. Where the cores outnumber the macro's
-# jobs, it runs beside the other sign-offs on the cores left over, and its log follows theirs.
-SIDE_CONFIG := signoff/haust_core.toml
-SIDE_JOBS ?= $(shell echo $$(( $$(nproc) - $(JOBS) )))
+# The drawn core's own sign-off and the project's block benches hold no whole-macro run; each of
+# their runs holds at most 1.1 GB. Where the cores left over by the macro's jobs are enough, each
+# runs on one of them beside the macro's sign-off, and their logs follow the macro's.
+SIDE_CONFIGS := signoff/haust_core.toml signoff/haust_blocks.toml
+SIDE_CORES ?= $(shell echo $$(( $$(nproc) - $(JOBS) )))
 
 signoff: build
-	@if [ $(SIDE_JOBS) -gt 0 ]; then \
-		echo "signoff run $(SIDE_CONFIG) -j $(SIDE_JOBS), beside the others; its log follows theirs"; \
-		signoff run $(SIDE_CONFIG) -j $(SIDE_JOBS) > build/side_signoff.log 2>&1 & side=$$!; \
+	@if [ $(SIDE_CORES) -ge $(words $(SIDE_CONFIGS)) ]; then \
+		side=""; \
+		for config in $(SIDE_CONFIGS); do \
+			echo "signoff run $$config -j 1, beside the others; its log follows theirs"; \
+			signoff run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 & side="$$side $$!"; \
+		done; \
 		status=0; \
-		for config in $(filter-out $(SIDE_CONFIG),$(SIGNOFF_CONFIGS)); do \
+		for config in $(filter-out $(SIDE_CONFIGS),$(SIGNOFF_CONFIGS)); do \
 			echo "signoff run $$config"; \
 			signoff run $$config -j $(JOBS) || status=1; \
 		done; \
-		wait $$side || status=1; \
-		echo "signoff run $(SIDE_CONFIG)"; \
-		cat build/side_signoff.log; \
+		for job in $$side; do wait $$job || status=1; done; \
+		for config in $(SIDE_CONFIGS); do \
+			echo "signoff run $$config"; \
+			cat build/$$(basename $$config .toml).signoff.log; \
+		done; \
 		exit $$status; \
 	else \
 		for config in $(SIGNOFF_CONFIGS); do \
