@@ -33,25 +33,26 @@ periphery off while the array keeps its data. DONE tells the host that the macro
 
 ## Results
 
-The figures come from the CI run of 2026-12-27 at commit ba07cd8 (`.ci/run` in a fresh clone with an
-empty HOME, `signoff run` on both configurations), read from its run folders. haust_core is drawn
+The figures come from the CI run of 2026-12-27 at commit 1102d67 (`.ci/run` in a fresh clone with an
+empty HOME, `signoff run` on the three configurations), read from its run folders. haust_core is drawn
 and extracted (parasitics "c"), so every row on the core's benches (access, split, offset, wmargin,
 model and the macro benches) is judged on the extracted core, and the rest of the macro, with the
 controller's kit cells, on its schematic. The macro's configuration ended SIGNOFF OPEN with the two
-rows of `signoff/pending` missed, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in
-KLayout and Magic, an LVS match, the layout fault caught). The four planted faults were each caught
+rows of `signoff/pending` missed, signoff/haust_blocks.toml (the project's block benches) ended
+SIGNOFF PASS, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout and Magic,
+an LVS match, the layout fault caught). The four planted faults were each caught
 by their row.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | access_fast | at most 4.0 ns | 2.23 ns (1.20 at ff) | ss, fast mode | extracted core |
 | access_safe | at most 6.5 ns | 2.48 ns | ss, safe mode | extracted core |
-| split_fast | at least 90 mV | 471 mV (worst of 100 samples) | fs | extracted core |
-| sa_offset_sigma, core_offset_sigma | at most 12 mV | 8.74 mV (8.54 to 8.74 over the five corners) | tt, 30 samples | extracted core |
-| wake | at most 15 ns | 10.29 ns (9.05 at -40 C) | ss, 85 C | schematic, extracted core |
+| split_fast | at least 90 mV | 476 mV (worst of 100 samples) | fs | extracted core |
+| sa_offset_sigma, core_offset_sigma | at most 12 mV | 8.75 mV (8.54 to 8.75 over the five corners) | tt, 30 samples | extracted core |
+| wake | at most 15 ns | 10.26 ns (9.03 at -40 C) | ss, 85 C | schematic, extracted core |
 | pd_current | at most 10 uA | 0.22 uA | ff | schematic, extracted core |
 | avg_current | at most 0.30 mA | 0.441 mA: **missed** | tt, fast mode | schematic, extracted core |
-| model_error | at most 10% | 1.74% (0.56 to 1.74) | ff, fast mode | model against extracted core |
+| model_error | at most 10% | 3.47% (0.15 to 3.47) | ff, safe mode | model against extracted core |
 | function_tt, function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic, extracted core |
 | function_reads | at least 768 bits | 768 bits | each run | |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | 0, 6895, 0 | RTL | controller and model in Icarus |
@@ -59,7 +60,7 @@ by their row.
 | access_fast_stretch (stretch) | at most 3.0 ns | 2.23 ns | ss | extracted core |
 | read_snm (stretch) | at least 180 mV | 504 mV | ff, 1.62 V | schematic |
 | core_area (reported) | none | 4198 um2 | bounding box of haust_core | layout |
-| split_terms (project) | at least 2 | 2.04 | ss (2.04 to 3.63) | extracted core |
+| split_terms (project) | at least 2 | 2.05 | ss (2.05 to 3.62) | extracted core |
 | safe_over_fast (project) | at least 1.6 | 1.46: **missed** | fs (1.46 to 1.57) | extracted core |
 | swing_over_split (project) | at most 1.5 | 1.43 | ff (1.33 to 1.43) | extracted core |
 | write_margin (project) | at least 2 | 5.65 (worst of 20 samples) | fs | extracted core |
@@ -74,16 +75,17 @@ by their row.
 | duty_errors, duty_glitches (project) | 0, 0 | 0 of 288 bits, 0 | tt and ss | schematic, extracted core |
 | ctrl_lost_edges, ctrl_done_glitches (project) | 0, 0 | 0, 0 in 41 wake-ups each | ss and ff, -40 C and 85 C | controller netlist with the macro's loads |
 | wake_errors (project) | 0 | 0 in six wake-ups | ss, -40 C and 85 C | schematic, extracted core |
-| pwr_wake_ns, pwr_inrush_ma (project) | at most 8 ns, 2 mA | 7.60 ns, 1.70 mA | ss 85 C, ff | schematic |
+| pwr_wake_ns, pwr_inrush_ma (project) | at most 8 ns, 2 mA | 7.58 ns, 1.72 mA | ss 85 C, ff | schematic |
 | avt (project) | at most 6.5 mV um | 6.16 mV um (highest of 10 samples) | tt | Monte Carlo of kit transistor pairs |
 
 The routed controller's slack is exactly zero at both corners because data reaches the input
 latches while they are open. Its binding paths at the slow corner are CLK to WLEN, 0.39 ns against
-0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is 0.6 to 1.7%
-faster than the transistors at every corner and speed. The datasheet gives the characteristics at
+0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is within 0.15 to
+3.5% of the transistors at every corner and speed; its edge charge on RBL is the one figure that
+ngspice's bypass moved (datasheet, Timing model). The datasheet gives the characteristics at
 every corner and the model's parameters.
 
-The SA offset sigma of this run is 8.5 to 8.7 mV, against 6.8 to 7.1 mV in the CI run of 2c340c6,
+The SA offset sigma of this run is 8.54 to 8.75 mV, against 6.8 to 7.1 mV in the CI run of 2c340c6,
 with the same seeds. Nothing in the SA changed between the two. The wider STOP pfet gives the
 extracted core three more devices, so every device after them takes a different draw of each seed;
 the earlier core gives 7.10 mV at tt with the same 30 seeds. A run of 120 samples of the present
@@ -105,32 +107,34 @@ the same CI run.
 
 ### Run times
 
-Wall time of each run in the CI run of ba07cd8, one ngspice thread a run and six runs at once on
-8 cores (the runs at once are capped by memory, about 3.1 GB a whole-macro run). The macro's spec
-checks took 142 minutes and the whole of CI 159, against the 30 minutes that CI aims at, which
-stands in the pending list.
-Whole-macro benches start the operating point with gmin stepping and the array's cells from a gated
-conductance rather than .ic, which took the operating point of the access deck at tt, run alone,
-from about 490 s to 19 s (design failure note 'CI ran past its time limit'); what remains is the
-transient, about 24 ms an iteration for the 4,100 kit transistors.
+Wall time of each run in the CI run of 1102d67, one ngspice thread a run: the macro's configuration
+six runs at once on 8 cores (the runs at once are capped by memory, about 3.1 GB a whole-macro run),
+and the block benches' and the drawn core's configurations on one core each beside it. The macro's
+spec checks took 91 minutes and the whole of CI 92, against the 30 minutes that CI aims at, which
+stands in the pending list. Whole-macro benches start the operating point with gmin stepping and
+the array's cells from a gated conductance rather than .ic, and every configuration runs ngspice
+with bypass; what remains is the transient, about 24 ms an iteration for the 4,100 kit transistors
+run alone (design failure note 'CI ran past its time limit').
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| checker | 10 | 27.4 to 35.3 |
-| wake | 2 | 15.1 to 16.6 |
-| duty | 2 | 12.5 to 13.4 |
-| decode | 1 | 12.6 |
-| wpattern | 18 | 4.6 to 11.9 |
-| ctrlwake | 4 | 6.9 to 11.5 |
-| model | 10 | 7.2 to 8.5 |
-| avgcur | 1 | 8.2 |
-| access | 6 | 6.2 to 6.7 |
-| handshake | 1 | 6.0 |
-| flow | 1 | 2.4 |
-| pdcur | 1 | 2.1 |
-| pwr, wldrv | 3, 2 | 1.5 to 1.9 |
-| split, offset, wmargin | 105, 150, 40 | 0.2 to 1.7 |
-| ctrl, snm, avt | 1, 1, 10 | under 0.2 |
+| Configuration | Bench | Runs | Minutes a run |
+|---|---|---|---|
+| macro | checker | 10 | 19.4 to 22.4 |
+| macro | wake | 2 | 13.0 to 13.4 |
+| macro | decode | 1 | 8.4 |
+| macro | duty | 2 | 7.3 to 7.6 |
+| macro | avgcur | 1 | 7.3 |
+| macro | model | 10 | 6.1 to 7.3 |
+| macro | wpattern | 18 | 3.4 to 6.4 |
+| macro | access | 6 | 3.8 to 5.8 |
+| macro | handshake | 1 | 4.0 |
+| macro | pdcur | 1 | 2.6 |
+| macro | flow | 1 | 1.6 |
+| macro | split, offset | 105, 150 | 0.2 to 0.8 |
+| macro | ctrl, snm | 1, 1 | under 0.1 |
+| block benches | ctrlwake | 4 | 8.3 to 9.5 |
+| block benches | pwr, wldrv | 3, 2 | 1.2 to 2.4 |
+| block benches | wmargin, avt | 40, 10 | 0.1 to 1.1 |
+| drawn core | offset | 150 | 0.3 to 2.0 |
 
 ## Pins and host rules
 
@@ -152,7 +156,7 @@ in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller netlist and the core's GDS into build/ and runs `signoff run` on every configuration in signoff/ |
+| `make` | builds the controller netlist and the core's GDS into build/ and runs `signoff run` on every configuration in signoff/, the drawn core's and the block benches' on one core each beside the macro's where the cores allow |
 | `make test` | installs pytest if it is missing and runs the measurement code's tests |
 | `make stimulus` | regenerates the bench stimulus in benches/stim/ and the test cases in tests/cases/ |
 | `make plots` | reruns the benches behind the datasheet's plots and redraws them into doc/plots/ |
@@ -172,6 +176,6 @@ CI (`.ci/run`) installs what it uses, runs `make test`, then `make`, and prints 
 | benches/ | ngspice decks, the model's block decks (benches/model/), the SystemVerilog testbenches of the controller and the model, the stimulus generated by meas/stimulus.py, and the generators of the avt and charge decks |
 | meas/ | the measurement code that turns each bench's record into figures, and the model and controller bench commands |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, the project's block benches, and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | doc/ | design review, datasheet, crossings, notes on design failures and plots |

@@ -84,7 +84,7 @@ once the cycle has closed, about 5 ns after CLK at tt.
 
 ## Characteristics
 
-Figures from the CI run of 2026-12-27 at commit ba07cd8 (`.ci/run` in a fresh clone), unless a row
+Figures from the CI run of 2026-12-27 at commit 1102d67 (`.ci/run` in a fresh clone), unless a row
 says otherwise. The core (replica column, SAE driver and the 16 SAs) is drawn and extracted, and the
 rest of the macro, with the controller's kit cells, is its schematic. Corners: tt 1.8 V 27 C, ss
 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C. Mismatch rows give the worst sample.
@@ -93,9 +93,9 @@ rest of the macro, with the controller's kit cells, is its schematic. Corners: t
 |---|---|---|---|---|---|---|---|
 | Read access, CLK 50% to last Q 50% (ns) | fast mode | 1.51 | 2.23 | 1.20 | 1.89 | 1.76 | at most 4.0 |
 | Read access (ns) | safe mode | 1.74 | 2.48 | 1.41 | 2.19 | 1.97 | at most 6.5 |
-| Read access of the model (ns) | fast / safe | 1.55 / 1.78 | 2.30 / 2.56 | 1.21 / 1.42 | 1.93 / 2.23 | 1.80 / 2.00 | within 10% |
-| Bitline split at SAE (mV) | fast mode, 20 samples | 521 | 596 | 534 | 477 | 471 | at least 90 |
-| SA offset sigma (mV) | 30 samples | 8.74 | 8.66 | 8.61 | 8.54 | 8.73 | at most 12 |
+| Read access of the model (ns) | fast / safe | 1.57 / 1.79 | 2.31 / 2.58 | 1.20 / 1.38 | 1.93 / 2.25 | 1.78 / 1.97 | within 10% |
+| Bitline split at SAE (mV) | fast mode, 20 samples | 520 | 595 | 531 | 477 | 476 | at least 90 |
+| SA offset sigma (mV) | 30 samples | 8.75 | 8.68 | 8.62 | 8.54 | 8.71 | at most 12 |
 | Safe split over fast split | nominal | 1.50 | 1.57 | 1.51 | 1.54 | 1.46 | project target 1.6, not met |
 | Read swing over the split at SAE | nominal | 1.39 | 1.33 | 1.43 | 1.40 | 1.36 | project row: at most 1.5 |
 | Bits wrong, checkerboard, inverse and PD at 100 MHz | both speeds | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -110,7 +110,7 @@ between those runs and this CI run the hold moved the fast-mode access by at mos
 | CLK to WLEN at the wordline drivers | ss, fast mode | 0.56 ns | project row: at most 0.8 ns |
 | Write wordline over the cell's write time | fs and ss, -40 C, 1.62 V, 20 samples each | 5.65 worst (fs) | project row: at least 2 |
 | Bits wrong, 0x16F4 and 0xE90B written over 0x0000, 0xFFFF and their inverse, read back | tt, ss and ff at 1.62 and 1.98 V, -40 and 85 C; 6 mismatch samples at ff | 0 in each of 18 runs (96 bits a run) | project row: 0 |
-| Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.05 / 10.29 ns | at most 15 ns |
+| Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.03 / 10.26 ns | at most 15 ns |
 | Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.22 uA | at most 10 uA |
 | Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.441 mA | at most 0.30 mA: not met |
 | Read static noise margin | ff, 1.62 V, 85 C | 504 mV | stretch: at least 180 mV |
@@ -140,15 +140,18 @@ plusarg of its own name (for example `+t_wl_ns=0.82`), and the defaults are thos
 
 | Corner | t_wl (ns) | C_RBL (fF) | Q_edge fast / safe (fC) | Vtrip (V) | I_rcell (uA) | t_sense fast (ns) | Model, fast / safe (ns) | Transistors, fast / safe (ns) | Error, worst (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.509 | 88.1 | 40.1 / 27.1 | 1.123 | 42.4 | 0.746 | 1.549 / 1.781 | 1.563 / 1.794 | 0.87 |
-| ss | 0.824 | 95.8 | 41.6 / 28.1 | 1.049 | 35.3 | 1.139 | 2.304 / 2.556 | 2.328 / 2.570 | 1.01 |
-| ff | 0.379 | 80.8 | 41.5 / 28.3 | 1.158 | 51.4 | 0.568 | 1.210 / 1.418 | 1.231 / 1.433 | 1.74 |
-| sf | 0.623 | 87.6 | 35.5 / 24.0 | 0.985 | 29.9 | 0.927 | 1.931 / 2.232 | 1.945 / 2.245 | 0.70 |
-| fs | 0.623 | 89.2 | 38.2 / 25.7 | 1.111 | 37.3 | 0.895 | 1.798 / 2.001 | 1.818 / 2.029 | 1.39 |
+| tt | 0.509 | 88.1 | 46.6 / 28.6 | 1.123 | 42.4 | 0.746 | 1.568 / 1.790 | 1.563 / 1.794 | 0.35 |
+| ss | 0.824 | 95.9 | 42.8 / 31.4 | 1.049 | 35.3 | 1.139 | 2.308 / 2.580 | 2.327 / 2.570 | 0.84 |
+| ff | 0.379 | 80.8 | 38.5 / 21.1 | 1.158 | 51.4 | 0.568 | 1.203 / 1.383 | 1.231 / 1.433 | 3.47 |
+| sf | 0.623 | 87.6 | 35.1 / 25.9 | 0.985 | 29.9 | 0.927 | 1.929 / 2.248 | 1.945 / 2.245 | 0.80 |
+| fs | 0.623 | 89.2 | 31.6 / 20.8 | 1.111 | 37.3 | 0.895 | 1.776 / 1.968 | 1.818 / 2.029 | 3.01 |
 
-Figures from the model bench in the CI run of ba07cd8, extracted core; the row model_error allows 10%. The model is
-slightly fast at every corner: its sense deck resolves 13 to 26 ps sooner than the macro's own read,
-and at ff and fs its wordline deck is 7 to 13 ps sooner too. The detector trips at 0.58 to 0.69 of
+Figures from the model bench in the CI run of 1102d67, extracted core; the row model_error allows 10%. Its sense
+deck resolves 13 to 26 ps sooner than the macro's own read, and at ff and fs its wordline deck is 7
+to 13 ps sooner too. Q_edge is the figure that ngspice's bypass moves: against the CI run of
+ba07cd8, run without it, Q_edge moved by -7.2 to +6.5 fC and the worst error from 1.74% (ff, fast)
+to 3.47% (ff, safe), while every other measured parameter and the transistors' access moved by
+less than 0.1%. The detector trips at 0.58 to 0.69 of
 VDD, above the plan's VDD/2, because its ratioed pull-up is fully on through the read.
 
 ## Controller

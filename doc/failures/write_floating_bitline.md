@@ -31,7 +31,8 @@ within 1 ns of the wordline and below 0 V by the close. The cell nodes got no fu
 and QB 0.88 V and fell back.
 
 The one-column write-margin bench shows the same at ss, 1.98 V, 85 C (`signoff sim
-signoff/haust.toml wmargin --corner ss --at vdd=1.98 --at temp=85`): BLB0 falls to 0 V, Q stops
+signoff/haust.toml wmargin --corner ss --at vdd=1.98 --at temp=85`, run while the bench was in the
+macro's configuration; it is now in signoff/haust_blocks.toml): BLB0 falls to 0 V, Q stops
 between 1.0 and 1.2 V, and the cell never flips. At ff the same bench still wrote, with BLB0
 drained to 0.72 V.
 
