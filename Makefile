@@ -91,10 +91,12 @@ plots: build
 	$(PYTHON) doc/plots.py
 	klayout -zz -r layout/plot.py -rd gds=build/haust_core.gds -rd png=doc/plots/core_layout.png
 
-# Charge per block per write and per read at tt, from the ammeter copy of the avgcur bench.
+# Charge per block per write and per read at tt, from the ammeter copies of the avgcur bench: one
+# with the schematic core metered block by block, one with the extracted core metered at its pins.
 charge: build
 	$(PYTHON) benches/charge_deck.py benches/charge.sp
-	signoff sim signoff/haust.toml charge --corner tt --at spd=1 --out build/signoff/charge
+	$(PYTHON) benches/charge_deck.py --extracted benches/charge_extracted.sp
+	signoff sim signoff/haust.toml charge charge_extracted --corner tt --at spd=1 -j 2 --out build/signoff/charge
 
 # Each block's shortest bench at the crossings of the specification's ranges (crossings/haust.toml),
 # once, outside CI; the log goes to build/crossings.log and the results to doc/crossings.md.

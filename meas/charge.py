@@ -28,6 +28,12 @@ BLOCKS = [
     ("v(vdd,xmacro.vdd_xout)", "outlatch", "VDD"),
     ("v(vdd,xmacro.vdd_xdone)", "done", "VDD"),
 ]
+# benches/charge_extracted.sp meters the extracted core at its pins, in place of its three blocks.
+CORE_BLOCKS = {"replica", "saedrv", "sa", "replica_cells"}
+EXTRACTED_BLOCKS = [block for block in BLOCKS if block[1] not in CORE_BLOCKS] + [
+    ("v(xmacro.vddp,xmacro.vddp_xcore)", "core", "VDDP"),
+    ("v(vdd,xmacro.vdd_xcore)", "core_cells", "VDD"),
+]
 HEADER = "v(vdd,xmacro.vdd_xpwr)"
 CONTROLLER = "i(vddc)"
 TOTAL = "i(vdd)"
@@ -53,17 +59,17 @@ def per_cycle(waves, schedule, probe):
     return float(np.mean(sums["write"])), float(np.mean(sums["read"]))
 
 
-def main():
+def main(blocks):
     vdd = waveform.env_float("SIGNOFF_VDD")
     schedule = stimulus.avgcur()
-    probes = [probe for probe, _, _ in BLOCKS] + [HEADER, CONTROLLER, TOTAL]
+    probes = [probe for probe, _, _ in blocks] + [HEADER, CONTROLLER, TOTAL]
     waves = macro.load("charge", schedule, probes)
     wrong, hold, _, _ = macro.compare_reads(waves, schedule, vdd)
     if wrong or hold:
         raise waveform.MeasError(f"{wrong} bits read wrong and {hold} moved in writes, so the charge is not that of working accesses")
 
     vddp = np.zeros(2)
-    for probe, name, domain in BLOCKS:
+    for probe, name, domain in blocks:
         write, read = per_cycle(waves, schedule, probe)
         if domain == "VDDP":
             vddp += (write, read)
@@ -80,6 +86,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(EXTRACTED_BLOCKS if sys.argv[1:] == ["extracted"] else BLOCKS)
     except waveform.MeasError as error:
         sys.exit(f"charge: {error}")
