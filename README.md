@@ -160,7 +160,7 @@ in `signoff/pending`.
 | `make test` | installs pytest if it is missing and runs the measurement code's tests |
 | `make stimulus` | regenerates the bench stimulus in benches/stim/ and the test cases in tests/cases/ |
 | `make plots` | reruns the benches behind the datasheet's plots and redraws them into doc/plots/ |
-| `make charge` | prints the charge of each block per write and per read at tt (benches/charge.sp) |
+| `make charge` | prints the charge of each block per write and per read at tt, with the schematic core (benches/charge.sp) and with the extracted core metered at its pins (benches/charge_extracted.sp) |
 | `make crossings` | runs each block's shortest bench at the crossings of crossings/haust.toml (doc/crossings.md) |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `make`, and prints the pending list.

@@ -27,6 +27,27 @@ average write and the average read of the measured window. Run of commit 8b4d77b
 
 The controller itself drew 0.61 and 0.62 pC from VDDC, which the row leaves out.
 
+The drawn core cannot carry meters inside it, so benches/charge_extracted.sp, from the same
+generator, meters the extracted core at its pins and every other block as above. `make charge` runs
+both, tt, fast mode. Run of commit fea2f75, whose circuits are those of the CI run of 1102d67, with
+the write driver's bitline hold:
+
+| Block | Schematic core, write / read (pC) | Extracted core, write / read (pC) |
+|---|---|---|
+| core: SAE driver, 16 SAs, replica | 0.56 / 1.33 | 0.85 / 2.03 |
+| precharge | 0.74 / 0.90 | 0.75 / 1.21 |
+| wordline drivers | 0.55 / 0.62 | 0.59 / 0.68 |
+| output latches and Q | 0 / 0.70 | 0 / 0.70 |
+| write drivers | 0.62 / 0.15 | 0.61 / 0.15 |
+| controller buffers | 0.30 / 0.48 | 0.32 / 0.53 |
+| done stage | 0.10 / 0.21 | 0.10 / 0.21 |
+| array, decoder, power block | 0.08 / 0.03 | 0.08 / 0.03 |
+| total from VDD | 2.94 / 4.43 (7.36 pC, 0.368 mA) | 3.30 / 5.53 (8.83 pC, 0.442 mA) |
+
+Extraction adds 1.47 pC a pair: 1.00 in the core itself (0.30 in a write, 0.70 in a read, on the
+drawn DETB, SAE, ISO, SAET and SA nodes) and 0.31 in the precharge's read, which restores the drawn
+SA latch nodes and the core's share of the bitlines.
+
 ## Attempts
 
 Each was run on the avgcur bench at tt and measured per block on the charge bench.
