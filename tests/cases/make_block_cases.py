@@ -204,8 +204,51 @@ def wmargin_cases():
     write("wmargin_garbled.dat", wmargin_signals(), WMARGIN_END, cut=lambda text: text.replace("e-09", "e-0G", 1))
 
 
+# SWRITE
+# The wordline rises from 0 at 1 ns to VDD + 0.4 V at 41 ns, 55 mV/ns. Every cell's Q - QB falls
+# through 0 where the wordline is at 1.2 V (margin 600 mV), except cell 5 at 1.5 V (300 mV) and
+# cell 20 at 1.4 V (400 mV); the median is 600 mV.
+
+SWRITE_END = 42 * NS
+SWRITE_TOP = VDD + 0.4
+
+
+def swrite_signals(levels=None, end_state=0.0, top=SWRITE_TOP):
+    levels = {5: 1.5, 20: 1.4} if levels is None else levels
+    slope = top / (40 * NS)
+    signals = {"v(wl)": ramps((0, 0), (1 * NS, 0), (41 * NS, top))}
+    for cell in range(32):
+        level = levels.get(cell, 1.2)
+        if level is None:
+            signals[f"v(xcell{cell}.q)"] = ramps((0, VDD))
+            signals[f"v(xcell{cell}.qb)"] = ramps((0, 0))
+            continue
+        flip = 1 * NS + level / slope
+        q = [(0, VDD), (flip - 0.1 * NS, VDD), (flip + 0.1 * NS, 0)]
+        qb = [(0, 0), (flip - 0.1 * NS, 0), (flip + 0.1 * NS, VDD)]
+        if end_state and cell == 9:
+            q += [(flip + 1 * NS, 0), (flip + 1.2 * NS, VDD)]
+            qb += [(flip + 1 * NS, VDD), (flip + 1.2 * NS, 0)]
+        signals[f"v(xcell{cell}.q)"] = ramps(*q)
+        signals[f"v(xcell{cell}.qb)"] = ramps(*qb)
+    return signals
+
+
+def swrite_cases():
+    write("swrite_known.dat", swrite_signals(), SWRITE_END)
+    write("swrite_swapped.dat", swrite_signals({5: 1.4, 20: 1.5}), SWRITE_END)
+    write("swrite_unwritten.dat", swrite_signals({5: 1.5, 7: None, 20: 1.9}), SWRITE_END)
+    write("swrite_returned.dat", swrite_signals(end_state=1), SWRITE_END)
+    signals = swrite_signals()
+    signals["v(xcell3.q)"], signals["v(xcell3.qb)"] = signals["v(xcell3.qb)"], signals["v(xcell3.q)"]
+    write("swrite_starts_low.dat", signals, SWRITE_END)
+    write("swrite_low_wordline.dat", swrite_signals(top=1.5), SWRITE_END)
+    write("swrite_garbled.dat", swrite_signals(), SWRITE_END, cut=lambda text: text.replace("e-09", "e-0G", 1))
+
+
 if __name__ == "__main__":
     wldrv_cases()
     outlatch_cases()
     pwr_cases()
     wmargin_cases()
+    swrite_cases()
