@@ -62,9 +62,9 @@ xw1_pg W1 RWL w1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 
 xw1_pgb W1B RWL VDDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.0609 pd=1.42 ps=1.13  $ the other access device, on a bitline at VDDP
 xw1_drv w1_s WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.0609 as=0.435 pd=1.13 ps=3.58  $ the write driver's stack, off in reads
 xw1_pd W1 W1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the cell's pull-down
-xw1_pu W1 W1B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's pull-up
+xw1_pu W1 W1B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's pull-up
 xw1b_pd W1B W1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the cell's other inverter
-xw1b_pu W1B W1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's other inverter
+xw1b_pu W1B W1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cell's other inverter
 xw1_rst W1B WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ flips the stage back while idle; wins easily over the 0.42 um pull-up
 
 * STOP
