@@ -34,25 +34,24 @@ build/haust_core.gds: layout/core.py cells/haust_bitcell.spice cells/haust_repli
 	mkdir -p build
 	$(PYTHON_EXE) layout/core.py $@
 
-# The drawn core's own sign-off and the project's block benches hold no whole-macro run; each of
-# their runs holds at most 1.1 GB. Where the cores left over by the macro's jobs are enough, each
-# runs on one of them beside the macro's sign-off, and their logs follow the macro's.
-SIDE_CONFIGS := signoff/haust_core.toml signoff/haust_blocks.toml
+# The project's block benches and the drawn core's own sign-off hold no whole-macro run; each of
+# their runs holds at most 1.1 GB. Where the macro's jobs leave cores over, the two run one after
+# the other on those cores beside the macro's sign-off, and their logs follow the macro's.
+SIDE_CONFIGS := signoff/haust_blocks.toml signoff/haust_core.toml
 SIDE_CORES ?= $(shell echo $$(( $$(nproc) - $(JOBS) )))
 
 signoff: build
-	@if [ $(SIDE_CORES) -ge $(words $(SIDE_CONFIGS)) ]; then \
-		side=""; \
-		for config in $(SIDE_CONFIGS); do \
-			echo "signoff run $$config -j 1, beside the others; its log follows theirs"; \
-			signoff run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 & side="$$side $$!"; \
-		done; \
+	@if [ $(SIDE_CORES) -ge 1 ]; then \
+		echo "signoff run $(SIDE_CONFIGS) -j $(SIDE_CORES), in turn beside the others; their logs follow"; \
+		( side=0; for config in $(SIDE_CONFIGS); do \
+			signoff run $$config -j $(SIDE_CORES) > build/$$(basename $$config .toml).signoff.log 2>&1 || side=1; \
+		done; exit $$side ) & chain=$$!; \
 		status=0; \
 		for config in $(filter-out $(SIDE_CONFIGS),$(SIGNOFF_CONFIGS)); do \
 			echo "signoff run $$config"; \
 			signoff run $$config -j $(JOBS) || status=1; \
 		done; \
-		for job in $$side; do wait $$job || status=1; done; \
+		wait $$chain || status=1; \
 		for config in $(SIDE_CONFIGS); do \
 			echo "signoff run $$config"; \
 			cat build/$$(basename $$config .toml).signoff.log; \
