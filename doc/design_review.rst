@@ -237,3 +237,8 @@ the failing case, its severity, the fix taken into the design, and the run here 
      - serious
      - A pfet per bitline, gated by the opposite select, holds it at VDDP.
      - wpattern rows ``write_pattern``, ``write_pattern_mismatch``.
+   * - R33
+     - Hot at 1.98 V the 0.42/0.3 um pull-up held a cell against its access device.
+     - serious
+     - Pull-up 0.42/0.5 um in the cell, replica and write timer.
+     - swrite bench (row ``static_write``); row ``write_margin_hot``.

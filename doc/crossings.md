@@ -4,7 +4,8 @@ The sign-off corners pair slow transistors with cold and low supply, and fast on
 supply. The blocks' shortest benches were run once more at the crossings that those corners leave
 out, from `crossings/haust.toml` by `make crossings` (no mismatch). CI does not run them.
 Slow transistors at 1.98 V and 85 C, where a write is slowest, are judged in CI by the
-write_pattern row, which runs tt, ss and ff at both supply ends and both temperature ends.
+write_pattern and static_write rows, which run tt, ss and ff at both supply ends and both
+temperature ends, and by write_margin_hot.
 
 | Corner | Transistors | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -16,18 +17,19 @@ write_pattern row, which runs tt, ss and ff at both supply ends and both tempera
 ## Results
 
 Runs of 2026-12-25, `signoff sim crossings/haust.toml`: split on the netlists of commit 8b4d77b,
-access and the block benches on those of 2d3cf65 (the blocks they hold have not changed since, but
-for the STOP gate, which the access run predates), all with the core's schematic. The wmargin rows
-come from a run of 2026-12-26 with the bitline hold in the write driver and the core extracted,
-which the configuration now asks for, as the sign-off does. A run of the same day on the core's
-schematic, whose write timer lacks the drawn capacitance that gives its margin, gives 1.86 write
-times at ff_rc_high.
+access and the other block benches on those of 2d3cf65, all with the core's schematic. The STOP
+gate, the write driver's bitline hold and the cell's pull-ups have changed since, and those runs
+were not repeated. The snm and wmargin rows come from a run of 2026-12-27 on the netlists of
+4785e8b, with the core extracted, which the configuration now asks for, as the sign-off does. A
+run of 2026-12-26 on the core's schematic, with the cell's earlier 0.3 um pull-ups, gave 1.86
+write times at ff_rc_high, because the schematic's write timer lacks the drawn capacitance that
+gives its margin.
 
 | Bench | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | Row limit |
 |---|---|---|---|---|---|---|
-| snm | read SNM (mV) | 514 | 504 | 514 | 576 | at least 180 |
-| wmargin | pulse over write time | 6.87 | 4.52 | 6.88 | 3.65 | at least 2 |
-| wmargin | held bitline's drop in the write (mV) | 212 | 151 | 212 | 203 | |
+| snm | read SNM (mV) | 502 | 483 | 502 | 553 | at least 180 |
+| wmargin | pulse over write time | 7.61 | 5.10 | 7.61 | 4.34 | at least 2 |
+| wmargin | held bitline's drop in the write (mV) | 213 | 150 | 213 | 203 | |
 | wmargin | restore (ps) | 611 | 427 | 611 | 347 | |
 | offset | nominal offset (mV) | -0.06 | -0.06 | -0.06 | -0.06 | |
 | wldrv | WL rise 10-90% (ns) | 0.131 | 0.101 | 0.131 | 0.082 | at most 0.2 |

@@ -84,7 +84,7 @@ once the cycle has closed, about 5 ns after CLK at tt.
 
 ## Characteristics
 
-Figures from the CI run of 2026-12-27 at commit 1102d67 (`.ci/run` in a fresh clone), unless a row
+Figures from the CI run of 2026-12-27 at commit 4785e8b (`.ci/run` in a fresh clone), unless a row
 says otherwise. The core (replica column, SAE driver and the 16 SAs) is drawn and extracted, and the
 rest of the macro, with the controller's kit cells, is its schematic. Corners: tt 1.8 V 27 C, ss
 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C. Mismatch rows give the worst sample.
@@ -92,29 +92,31 @@ rest of the macro, with the controller's kit cells, is its schematic. Corners: t
 | Parameter | Conditions | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|---|
 | Read access, CLK 50% to last Q 50% (ns) | fast mode | 1.51 | 2.23 | 1.20 | 1.89 | 1.76 | at most 4.0 |
-| Read access (ns) | safe mode | 1.74 | 2.48 | 1.41 | 2.19 | 1.97 | at most 6.5 |
-| Read access of the model (ns) | fast / safe | 1.57 / 1.79 | 2.31 / 2.58 | 1.20 / 1.38 | 1.93 / 2.25 | 1.78 / 1.97 | within 10% |
-| Bitline split at SAE (mV) | fast mode, 20 samples | 520 | 595 | 531 | 477 | 476 | at least 90 |
-| SA offset sigma (mV) | 30 samples | 8.75 | 8.68 | 8.62 | 8.54 | 8.71 | at most 12 |
-| Safe split over fast split | nominal | 1.50 | 1.57 | 1.51 | 1.54 | 1.46 | project target 1.6, not met |
-| Read swing over the split at SAE | nominal | 1.39 | 1.33 | 1.43 | 1.40 | 1.36 | project row: at most 1.5 |
+| Read access (ns) | safe mode | 1.75 | 2.49 | 1.41 | 2.19 | 1.97 | at most 6.5 |
+| Read access of the model (ns) | fast / safe | 1.55 / 1.83 | 2.31 / 2.59 | 1.21 / 1.42 | 1.94 / 2.24 | 1.79 / 1.99 | within 10% |
+| Bitline split at SAE (mV) | fast mode, 20 samples | 517 | 586 | 527 | 472 | 473 | at least 90 |
+| SA offset sigma (mV) | 30 samples | 7.17 | 7.16 | 7.10 | 7.09 | 7.24 | at most 12 |
+| Safe split over fast split | nominal | 1.50 | 1.57 | 1.50 | 1.54 | 1.46 | project target 1.6, not met |
+| Read swing over the split at SAE | nominal | 1.39 | 1.33 | 1.44 | 1.40 | 1.36 | project row: at most 1.5 |
 | Bits wrong, checkerboard, inverse and PD at 100 MHz | both speeds | 0 | 0 | 0 | 0 | 0 | 0 |
 | DONE glitches in the same runs | both speeds | 0 | 0 | 0 | 0 | 0 | 0 |
 
 CI runs the safe mode at ss alone. The safe-mode access at the other corners comes from `signoff sim
-signoff/haust.toml access` at commit 842bcb8 (`make plots`), before the write driver's bitline hold;
-between those runs and this CI run the hold moved the fast-mode access by at most 0.01 ns.
+signoff/haust.toml access` on the circuits of 4785e8b (`make plots`), which gives the same fast-mode
+access as the CI run.
 
 | Parameter | Conditions | Value | Limit |
 |---|---|---|---|
 | CLK to WLEN at the wordline drivers | ss, fast mode | 0.56 ns | project row: at most 0.8 ns |
-| Write wordline over the cell's write time | fs and ss, -40 C, 1.62 V, 20 samples each | 5.65 worst (fs) | project row: at least 2 |
+| Write wordline over the cell's write time | fs and ss, -40 C, 1.62 V, 20 samples each | 6.41 worst (fs) | project row: at least 2 |
+| Write wordline over the cell's write time, hot | ss and ff, 1.98 V, 85 C, 20 samples each | 4.21 worst (ss) | project row: at least 2 |
+| Static write: VDD less the wordline level at which a cell flips | tt, ss and ff at 1.62 and 1.98 V, 85 C, 20 samples of 32 cells each; the same at -40 C | 305 mV worst (ss, 1.98 V, 85 C); 469 mV cold | project rows: at least 0 mV |
 | Bits wrong, 0x16F4 and 0xE90B written over 0x0000, 0xFFFF and their inverse, read back | tt, ss and ff at 1.62 and 1.98 V, -40 and 85 C; 6 mismatch samples at ff | 0 in each of 18 runs (96 bits a run) | project row: 0 |
 | Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.03 / 10.26 ns | at most 15 ns |
-| Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.22 uA | at most 10 uA |
-| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.441 mA | at most 0.30 mA: not met |
-| Read static noise margin | ff, 1.62 V, 85 C | 504 mV | stretch: at least 180 mV |
-| Core area | bounding box of the drawn haust_core | 4198 um2 | reported |
+| Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.24 uA | at most 10 uA |
+| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.440 mA | at most 0.30 mA: not met |
+| Read static noise margin | ff, 1.62 V, 85 C | 483 mV | stretch: at least 180 mV |
+| Core area | bounding box of the drawn haust_core | 4254.5 um2 | reported |
 
 The average current is over its limit; the design failure note "Average current over its limit"
 gives the charge of each block.
@@ -140,18 +142,17 @@ plusarg of its own name (for example `+t_wl_ns=0.82`), and the defaults are thos
 
 | Corner | t_wl (ns) | C_RBL (fF) | Q_edge fast / safe (fC) | Vtrip (V) | I_rcell (uA) | t_sense fast (ns) | Model, fast / safe (ns) | Transistors, fast / safe (ns) | Error, worst (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.509 | 88.1 | 46.6 / 28.6 | 1.123 | 42.4 | 0.746 | 1.568 / 1.790 | 1.563 / 1.794 | 0.35 |
-| ss | 0.824 | 95.9 | 42.8 / 31.4 | 1.049 | 35.3 | 1.139 | 2.308 / 2.580 | 2.327 / 2.570 | 0.84 |
-| ff | 0.379 | 80.8 | 38.5 / 21.1 | 1.158 | 51.4 | 0.568 | 1.203 / 1.383 | 1.231 / 1.433 | 3.47 |
-| sf | 0.623 | 87.6 | 35.1 / 25.9 | 0.985 | 29.9 | 0.927 | 1.929 / 2.248 | 1.945 / 2.245 | 0.80 |
-| fs | 0.623 | 89.2 | 31.6 / 20.8 | 1.111 | 37.3 | 0.895 | 1.776 / 1.968 | 1.818 / 2.029 | 3.01 |
+| tt | 0.509 | 88.7 | 41.7 / 34.0 | 1.123 | 42.4 | 0.746 | 1.554 / 1.825 | 1.564 / 1.795 | 1.65 |
+| ss | 0.824 | 96.4 | 43.7 / 32.0 | 1.049 | 35.3 | 1.139 | 2.312 / 2.587 | 2.323 / 2.575 | 0.47 |
+| ff | 0.379 | 81.4 | 40.2 / 28.4 | 1.158 | 51.4 | 0.568 | 1.208 / 1.421 | 1.232 / 1.435 | 1.93 |
+| sf | 0.623 | 88.2 | 37.4 / 24.5 | 0.986 | 29.9 | 0.927 | 1.940 / 2.240 | 1.946 / 2.251 | 0.49 |
+| fs | 0.623 | 89.8 | 34.6 / 23.3 | 1.111 | 37.3 | 0.895 | 1.787 / 1.987 | 1.824 / 2.029 | 2.08 |
 
-Figures from the model bench in the CI run of 1102d67, extracted core; the row model_error allows 10%. Its sense
-deck resolves 13 to 26 ps sooner than the macro's own read, and at ff and fs its wordline deck is 7
-to 13 ps sooner too. Q_edge is the figure that ngspice's bypass moves: against the CI run of
-ba07cd8, run without it, Q_edge moved by -7.2 to +6.5 fC and the worst error from 1.74% (ff, fast)
-to 3.47% (ff, safe), while every other measured parameter and the transistors' access moved by
-less than 0.1%. The detector trips at 0.58 to 0.69 of
+Figures from the model bench in the CI run of 4785e8b, extracted core; the row model_error allows 10%. Its sense
+deck resolves 12 to 21 ps sooner than the macro's own read, and at ff and fs its wordline deck is 6
+to 12 ps sooner too. Q_edge is the figure that moves most between runs: against the CI run of
+1102d67, before the cell's longer pull-ups, it moved by -4.9 to +7.3 fC, while C_RBL grew by about
+0.6 fF with the wider replica cells and the other parameters moved by less than 0.1%. The detector trips at 0.58 to 0.69 of
 VDD, above the plan's VDD/2, because its ratioed pull-up is fully on through the read.
 
 ## Controller
@@ -180,9 +181,8 @@ purpose and must raise exactly their own flag.
 
 ## Curves
 
-The plots are drawn by `make plots` from `signoff sim` runs at commit 842bcb8, before the write
-driver's bitline hold, which adds a pfet's drain to each bitline and is off in reads; the access
-figures of the CI run above are within 0.01 ns of those runs. They were not redrawn.
+The plots are drawn by `make plots` from `signoff sim` runs on the circuits of commit 4785e8b, with
+the cell's 0.5 um pull-ups and the write driver's bitline hold.
 
 ![Read access across corners](plots/access_corners.png)
 

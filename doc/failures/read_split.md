@@ -11,7 +11,8 @@ rail.
 
 - The bit cell's access devices are 1.2 um long and its pull-ups 0.3 um. The read current drops
   about four times, so the bitline falls at about 1.7 mV/ps at tt instead of 4 to 6, and the pull-ups
-  are weakened so that the cell still writes at ff and fs.
+  are weakened so that the cell still writes at ff and fs. The pull-ups are now 0.5 um (design
+  failure note 'Cells that could not be written hot at 1.98 V').
 - C_RBL is cut with the current (a 4.6 by 4.6 um MIM load in place of 10 by 10 um), which keeps the
   replica's discharge time and so the access time about where it was.
 - The detector drives the SAE and ISO stages through separate inverters, its pull-up and pull-down
