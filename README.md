@@ -33,7 +33,7 @@ periphery off while the array keeps its data. DONE tells the host that the macro
 
 ## Results
 
-The figures come from the CI run of 2026-12-27 at commit 1102d67 (`.ci/run` in a fresh clone with an
+The figures come from the CI run of 2026-12-27 at commit 1439bc8 (`.ci/run` in a fresh clone with an
 empty HOME, `signoff run` on the three configurations), read from its run folders. haust_core is drawn
 and extracted (parasitics "c"), so every row on the core's benches (access, split, offset, wmargin,
 model and the macro benches) is judged on the extracted core, and the rest of the macro, with the
@@ -47,23 +47,26 @@ by their row.
 |---|---|---|---|---|
 | access_fast | at most 4.0 ns | 2.23 ns (1.20 at ff) | ss, fast mode | extracted core |
 | access_safe | at most 6.5 ns | 2.48 ns | ss, safe mode | extracted core |
-| split_fast | at least 90 mV | 476 mV (worst of 100 samples) | fs | extracted core |
-| sa_offset_sigma, core_offset_sigma | at most 12 mV | 8.75 mV (8.54 to 8.75 over the five corners) | tt, 30 samples | extracted core |
+| split_fast | at least 90 mV | 472 mV (worst of 100 samples) | sf | extracted core |
+| sa_offset_sigma, core_offset_sigma | at most 12 mV | 7.24 mV (7.09 to 7.24 over the five corners) | fs, 30 samples | extracted core |
 | wake | at most 15 ns | 10.26 ns (9.03 at -40 C) | ss, 85 C | schematic, extracted core |
-| pd_current | at most 10 uA | 0.22 uA | ff | schematic, extracted core |
-| avg_current | at most 0.30 mA | 0.441 mA: **missed** | tt, fast mode | schematic, extracted core |
-| model_error | at most 10% | 3.47% (0.15 to 3.47) | ff, safe mode | model against extracted core |
+| pd_current | at most 10 uA | 0.24 uA | ff | schematic, extracted core |
+| avg_current | at most 0.30 mA | 0.440 mA: **missed** | tt, fast mode | schematic, extracted core |
+| model_error | at most 10% | 2.08% (0.32 to 2.08) | fs, safe mode | model against extracted core |
 | function_tt, function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic, extracted core |
 | function_reads | at least 768 bits | 768 bits | each run | |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | 0, 6895, 0 | RTL | controller and model in Icarus |
 | flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, at least 0 ns, 0 | 0.00 ns, 0.00 ns, 0 | Liberty ss -40 C 1.60 V, ff 100 C 1.95 V | routed controller |
 | access_fast_stretch (stretch) | at most 3.0 ns | 2.23 ns | ss | extracted core |
-| read_snm (stretch) | at least 180 mV | 504 mV | ff, 1.62 V | schematic |
-| core_area (reported) | none | 4198 um2 | bounding box of haust_core | layout |
-| split_terms (project) | at least 2 | 2.05 | ss (2.05 to 3.62) | extracted core |
+| read_snm (stretch) | at least 180 mV | 483 mV | ff, 1.62 V | schematic |
+| core_area (reported) | none | 4254.5 um2 | bounding box of haust_core | layout |
+| split_terms (project) | at least 2 | 2.06 | ss (2.06 to 3.65) | extracted core |
 | safe_over_fast (project) | at least 1.6 | 1.46: **missed** | fs (1.46 to 1.57) | extracted core |
-| swing_over_split (project) | at most 1.5 | 1.43 | ff (1.33 to 1.43) | extracted core |
-| write_margin (project) | at least 2 | 5.65 (worst of 20 samples) | fs | extracted core |
+| swing_over_split (project) | at most 1.5 | 1.44 | ff (1.33 to 1.44) | extracted core |
+| write_margin (project) | at least 2 | 6.41 (worst of 20 samples) | fs (fs and ss, 1.62 V, -40 C) | extracted core |
+| write_margin_hot (project) | at least 2 | 4.21 (worst of 20 samples) | ss (ss and ff, 1.98 V, 85 C) | extracted core |
+| static_write (project) | at least 0 mV | 305 mV (worst cell of 32, 20 samples) | ss, 1.98 V, 85 C (tt, ss and ff at 1.62 and 1.98 V, 85 C) | schematic cells and write drivers |
+| static_write_cold (project) | at least 0 mV | 470 mV (worst cell of 32, 5 samples) | ss, 1.62 V (tt, ss and ff at 1.62 and 1.98 V, -40 C) | schematic cells and write drivers |
 | write_pattern (project) | 0 bits | 0 bits in each of 12 runs | tt, ss and ff, each at 1.62 and 1.98 V and at -40 and 85 C | schematic, extracted core |
 | write_pattern_mismatch (project) | 0 bits | 0 bits in each of 6 samples | ff | schematic, extracted core |
 | write_pattern_reads (project) | at least 96 bits | 96 bits | each of the 12 runs | |
@@ -80,18 +83,18 @@ by their row.
 
 The routed controller's slack is exactly zero at both corners because data reaches the input
 latches while they are open. Its binding paths at the slow corner are CLK to WLEN, 0.39 ns against
-0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is within 0.15 to
-3.5% of the transistors at every corner and speed; its edge charge on RBL is the one figure that
-ngspice's bypass moved (datasheet, Timing model). The datasheet gives the characteristics at
+0.4 ns, and low_seen set before CLK rises with CLK high 9 ns, 0.06 ns. The model is within 0.32 to
+2.1% of the transistors at every corner and speed; its edge charge on RBL is the figure that moves
+most between runs (datasheet, Timing model). The datasheet gives the characteristics at
 every corner and the model's parameters.
 
-The SA offset sigma of this run is 8.54 to 8.75 mV, against 6.8 to 7.1 mV in the CI run of 2c340c6,
-with the same seeds. Nothing in the SA changed between the two. The wider STOP pfet gives the
-extracted core three more devices, so every device after them takes a different draw of each seed;
-the earlier core gives 7.10 mV at tt with the same 30 seeds. A run of 120 samples of the present
-core at tt (`signoff sim signoff/haust.toml offset --corner tt --samples 120`, seeds 1 to 120) gives
-7.60 mV, so the 30 samples of CI sit on the high side of the plan's 7 mV target, and well inside
-the specification's 12 mV.
+The SA offset sigma of this run is 7.09 to 7.24 mV, against 8.54 to 8.75 mV in the CI run of
+1102d67 and 6.8 to 7.1 mV in that of 2c340c6, with the same 30 seeds. Nothing in the SA changed
+between them. Each seed's draws follow the extracted core's devices in order, and the wider STOP
+pfet (three more devices) and now the redrawn replica cells changed what precedes the SAs; the
+order itself was not compared here. A run of 120 samples at tt on the core of commit e6933ad
+(`signoff sim signoff/haust.toml offset --corner tt --samples 120`, seeds 1 to 120) gave 7.60 mV,
+against the plan's 7 mV target and the specification's 12 mV.
 
 ### Planted faults
 
@@ -107,34 +110,35 @@ the same CI run.
 
 ### Run times
 
-Wall time of each run in the CI run of 1102d67, one ngspice thread a run: the macro's configuration
+Wall time of each run in the CI run of 1439bc8, one ngspice thread a run: the macro's configuration
 six runs at once on 8 cores (the runs at once are capped by memory, about 3.1 GB a whole-macro run),
-and the block benches' and the drawn core's configurations on one core each beside it. The macro's
-spec checks took 91 minutes and the whole of CI 92, against the 30 minutes that CI aims at, which
-stands in the pending list. Whole-macro benches start the operating point with gmin stepping and
-the array's cells from a gated conductance rather than .ic, and every configuration runs ngspice
-with bypass; what remains is the transient, about 24 ms an iteration for the 4,100 kit transistors
-run alone (design failure note 'CI ran past its time limit').
+and the block benches' and then the drawn core's configurations on the two cores left over, beside
+it. Each bench ran about twice as fast as in the CI run of 1102d67. The macro's spec
+checks took 42 minutes, the two configurations beside it 28, and the whole of CI 42, against the 30
+minutes that CI aims at, which stands in the pending list. Whole-macro benches start the operating
+point with gmin stepping and the array's cells from a gated conductance rather than .ic, and every
+configuration runs ngspice with bypass; what remains is the transient (design failure note 'CI ran
+past its time limit').
 
 | Configuration | Bench | Runs | Minutes a run |
 |---|---|---|---|
-| macro | checker | 10 | 19.4 to 22.4 |
-| macro | wake | 2 | 13.0 to 13.4 |
-| macro | decode | 1 | 8.4 |
-| macro | duty | 2 | 7.3 to 7.6 |
-| macro | avgcur | 1 | 7.3 |
-| macro | model | 10 | 6.1 to 7.3 |
-| macro | wpattern | 18 | 3.4 to 6.4 |
-| macro | access | 6 | 3.8 to 5.8 |
-| macro | handshake | 1 | 4.0 |
-| macro | pdcur | 1 | 2.6 |
-| macro | flow | 1 | 1.6 |
-| macro | split, offset | 105, 150 | 0.2 to 0.8 |
+| macro | checker | 10 | 9.4 to 10.8 |
+| macro | wake | 2 | 5.3 to 5.6 |
+| macro | decode | 1 | 4.1 |
+| macro | duty | 2 | 3.8 |
+| macro | avgcur | 1 | 3.0 |
+| macro | model | 10 | 2.4 to 2.9 |
+| macro | wpattern | 18 | 1.7 to 3.1 |
+| macro | access | 6 | 2.0 to 2.3 |
+| macro | handshake | 1 | 2.1 |
+| macro | pdcur | 1 | 1.0 |
+| macro | flow | 1 | 0.9 |
+| macro | split, offset | 105, 150 | 0.1 to 0.3 |
 | macro | ctrl, snm | 1, 1 | under 0.1 |
-| block benches | ctrlwake | 4 | 8.3 to 9.5 |
-| block benches | pwr, wldrv | 3, 2 | 1.2 to 2.4 |
-| block benches | wmargin, avt | 40, 10 | 0.1 to 1.1 |
-| drawn core | offset | 150 | 0.3 to 2.0 |
+| block benches | ctrlwake | 4 | 1.2 to 2.1 |
+| block benches | pwr, wldrv | 3, 2 | 0.6 to 0.8 |
+| block benches | wmargin, swrite, avt | 80, 150, 10 | under 0.1 to 0.2 |
+| drawn core | offset | 150 | 0.1 to 0.2 |
 
 ## Pins and host rules
 
@@ -156,7 +160,7 @@ in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller netlist and the core's GDS into build/ and runs `signoff run` on every configuration in signoff/, the drawn core's and the block benches' on one core each beside the macro's where the cores allow |
+| `make` | builds the controller netlist and the core's GDS into build/ and runs `signoff run` on every configuration in signoff/, the block benches' and then the drawn core's on the cores that the macro's jobs leave over, beside the macro's |
 | `make test` | installs pytest if it is missing and runs the measurement code's tests |
 | `make stimulus` | regenerates the bench stimulus in benches/stim/ and the test cases in tests/cases/ |
 | `make plots` | reruns the benches behind the datasheet's plots and redraws them into doc/plots/ |

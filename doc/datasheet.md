@@ -84,8 +84,8 @@ once the cycle has closed, about 5 ns after CLK at tt.
 
 ## Characteristics
 
-Figures from the CI run of 2026-12-27 at commit 4785e8b (`.ci/run` in a fresh clone), unless a row
-says otherwise. The core (replica column, SAE driver and the 16 SAs) is drawn and extracted, and the
+Figures from the CI runs of 2026-12-27 at commits 4785e8b and 1439bc8 (`.ci/run` in a fresh clone,
+the same circuits and the same figures), unless a row says otherwise. The core (replica column, SAE driver and the 16 SAs) is drawn and extracted, and the
 rest of the macro, with the controller's kit cells, is its schematic. Corners: tt 1.8 V 27 C, ss
 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -40 C. Mismatch rows give the worst sample.
 
@@ -110,7 +110,7 @@ access as the CI run.
 | CLK to WLEN at the wordline drivers | ss, fast mode | 0.56 ns | project row: at most 0.8 ns |
 | Write wordline over the cell's write time | fs and ss, -40 C, 1.62 V, 20 samples each | 6.41 worst (fs) | project row: at least 2 |
 | Write wordline over the cell's write time, hot | ss and ff, 1.98 V, 85 C, 20 samples each | 4.21 worst (ss) | project row: at least 2 |
-| Static write: VDD less the wordline level at which a cell flips | tt, ss and ff at 1.62 and 1.98 V, 85 C, 20 samples of 32 cells each; the same at -40 C | 305 mV worst (ss, 1.98 V, 85 C); 469 mV cold | project rows: at least 0 mV |
+| Static write: VDD less the wordline level at which a cell flips | tt, ss and ff at 1.62 and 1.98 V, 85 C, 20 samples of 32 cells each; the same at -40 C, 5 samples | 305 mV worst (ss, 1.98 V, 85 C); 470 mV cold (ss, 1.62 V) | project rows: at least 0 mV |
 | Bits wrong, 0x16F4 and 0xE90B written over 0x0000, 0xFFFF and their inverse, read back | tt, ss and ff at 1.62 and 1.98 V, -40 and 85 C; 6 mismatch samples at ff | 0 in each of 18 runs (96 bits a run) | project row: 0 |
 | Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.03 / 10.26 ns | at most 15 ns |
 | Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.24 uA | at most 10 uA |

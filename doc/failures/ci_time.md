@@ -87,3 +87,14 @@ charge on RBL, which moved by -7.2 to +6.5 fC, and with it the worst model error
 CI still takes three times the 30 minutes it aims at (pending item checker_cpu_time). The
 checkerboard's ten runs are 40% of the macro's job-minutes. The write-pattern rows are 18
 whole-macro runs, where the plan gives a four-column block bench; that bench is not built.
+
+## Static-write rows
+
+The static-write and hot write-margin rows added 270 block runs. In the CI run of 4785e8b the block
+benches' configuration, still on one core, took 50 minutes (swrite 34 job-minutes, wmargin 20)
+against the macro's 47, so it set the CI time of 52 minutes. The Makefile now runs the block
+benches' and then the drawn core's configuration on the two spare cores, each with both, and the
+cold static write takes 5 samples in place of 20, since its worst cell of 20 samples was 469 mV
+against a limit of 0. In the CI run of 1439bc8 the two side configurations ended after 28
+minutes, the macro's spec checks after 42 and the whole of CI after 42. Each bench ran about twice
+as fast as in the CI run of 1102d67 (a checkerboard run 9.4 to 10.8 minutes against 19.4 to 22.4).

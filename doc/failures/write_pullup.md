@@ -54,8 +54,8 @@ write timer's copy in haust_saedrv. layout/core.py draws the replica cells from 
 each is 0.3 um wider and the drawn core grows from 4198 to 4254.5 um2.
 
 In `signoff run signoff/haust_blocks.toml` on commit 4785e8b the static write is at least 304.7 mV
-at tt, ss and ff over both supply ends and both temperature ends (240 samples of 32 cells, worst at
-ss, 1.98 V, 85 C). With fs and sf transistors over the same crossings (`signoff sim`, 20 samples
+at tt, ss and ff over both supply ends and both temperature ends (20 samples of 32 cells at each of
+the 12 crossings, worst at ss, 1.98 V, 85 C; CI now takes 5 samples at -40 C, 470 mV worst). With fs and sf transistors over the same crossings (`signoff sim`, 20 samples
 each, no row) it is at least 212.7 mV (fs, 1.62 V, 85 C). The wordline pulse is at least 4.21 times
 the cell's write time at ss and ff at 1.98 V and 85 C in 20 samples each (row write_margin_hot;
 2.19 on the landed cell at ss), and 6.41 at fs and ss at 1.62 V and -40 C (row write_margin; 5.65
