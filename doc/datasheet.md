@@ -118,6 +118,10 @@ access as the CI run.
 | Read static noise margin | ff, 1.62 V, 85 C | 483 mV | stretch: at least 180 mV |
 | Core area | bounding box of the drawn haust_core | 4254.5 um2 | reported |
 
+Writes were also run with fs transistors at 1.98 V and 85 C, which no row names (`signoff sim`, the
+circuits of 4785e8b): the static write is at least 217 mV and the write wordline at least 4.0 of
+the cell's write times in 20 samples each, and the write pattern reads back 0 wrong bits of 96.
+
 The average current is over its limit; the design failure note "Average current over its limit"
 gives the charge of each block.
 
