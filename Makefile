@@ -72,6 +72,7 @@ test:
 # meas/stimulus.py or a case generator.
 stimulus:
 	$(PYTHON) meas/stimulus.py benches/stim
+	$(PYTHON) benches/swrite_deck.py benches/swrite.sp
 	$(PYTHON) tests/cases/make_macro_cases.py
 	$(PYTHON) tests/cases/make_sense_cases.py
 	$(PYTHON) tests/cases/make_split_cases.py

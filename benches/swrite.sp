@@ -1,4 +1,5 @@
 Static write, 32 cells written from 1 to 0 while the wordline rises past VDD
+* typed by benches/swrite_deck.py
 .include cells/haust_bitcell.spice
 .include cells/haust_wdrv.spice
 

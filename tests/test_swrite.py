@@ -1,10 +1,12 @@
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 import swrite
 import waveform
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 def run(case, tmp_path, monkeypatch, capsys):
@@ -46,3 +48,9 @@ def test_a_cell_that_never_flips_gets_the_ramp_top(tmp_path, monkeypatch, capsys
 def test_bad_records_raise(case, message, tmp_path, monkeypatch, capsys):
     with pytest.raises(waveform.MeasError, match=message):
         run(case, tmp_path, monkeypatch, capsys)
+
+
+def test_committed_deck_is_its_generator_output(tmp_path):
+    output = tmp_path / "swrite.sp"
+    subprocess.run([sys.executable, str(ROOT / "benches" / "swrite_deck.py"), str(output)], check=True)
+    assert output.read_text() == (ROOT / "benches" / "swrite.sp").read_text()
