@@ -44,6 +44,10 @@ the write driver's bitline hold:
 | array, decoder, power block | 0.08 / 0.03 | 0.08 / 0.03 |
 | total from VDD | 2.94 / 4.43 (7.36 pC, 0.368 mA) | 3.30 / 5.53 (8.83 pC, 0.442 mA) |
 
+With the cell's 0.5 um pull-ups (`make charge` on the circuits of 4785e8b) the totals are 7.35 pC
+(0.367 mA) with the schematic core and 8.85 pC (0.443 mA) with the extracted core, and no block
+moved by more than 0.02 pC; the avg_current row gave 0.440 mA in the CI runs of 4785e8b and 1439bc8.
+
 Extraction adds 1.47 pC a pair: 1.00 in the core itself (0.30 in a write, 0.70 in a read, on the
 drawn DETB, SAE, ISO, SAET and SA nodes) and 0.31 in the precharge's read, which restores the drawn
 SA latch nodes and the core's share of the bitlines.
