@@ -110,7 +110,7 @@ access as the CI run.
 | CLK to WLEN at the wordline drivers | ss, fast mode | 0.56 ns | project row: at most 0.8 ns |
 | Write wordline over the cell's write time | fs and ss, -40 C, 1.62 V, 20 samples each | 6.41 worst (fs) | project row: at least 2 |
 | Write wordline over the cell's write time, hot | ss and ff, 1.98 V, 85 C, 20 samples each | 4.21 worst (ss) | project row: at least 2 |
-| Static write: VDD less the wordline level at which a cell flips | tt, ss and ff at 1.62 and 1.98 V, 85 C, 20 samples of 32 cells each; the same at -40 C, 5 samples | 305 mV worst (ss, 1.98 V, 85 C); 470 mV cold (ss, 1.62 V) | project rows: at least 0 mV |
+| Static write: VDD less the wordline level at which a cell flips | tt, ss and ff at 1.62 and 1.98 V, 85 C, 20 samples of 32 cells each; the same at -40 C, 5 samples | 305 mV worst (ss, 1.98 V, 85 C); 470 mV cold (ss, 1.62 V; 5 samples from the CI run of 1439bc8) | project rows: at least 0 mV |
 | Bits wrong, 0x16F4 and 0xE90B written over 0x0000, 0xFFFF and their inverse, read back | tt, ss and ff at 1.62 and 1.98 V, -40 and 85 C; 6 mismatch samples at ff | 0 in each of 18 runs (96 bits a run) | project row: 0 |
 | Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.03 / 10.26 ns | at most 15 ns |
 | Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.24 uA | at most 10 uA |
