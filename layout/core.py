@@ -117,11 +117,14 @@ def row(cell, x0, y0, width, lengths):
 # heights follow from the device widths.
 
 
-def tap_strip(cell, x1, x2, y):
-    rect(cell, "tap", x1, y - 0.205, x2, y + 0.205)
+def tap_strip(cell, x1, x2, y, inset=0.0):
+    """A tap with its li and met1 from x1 to x2. Where the implant ends at x1 and x2, inset keeps
+    the tap that far inside it (0.125 um at least, nsd.5a and psd.5a); li and met1 still run
+    from x1 to x2."""
+    rect(cell, "tap", x1 + inset, y - 0.205, x2 - inset, y + 0.205)
     rect(cell, "li", x1, y - 0.165, x2, y + 0.165)
-    x = x1 + 0.17
-    while x + 0.17 <= x2:
+    x = x1 + inset + 0.17
+    while x + 0.17 <= x2 - inset:
         square(cell, "licon", x, y, 0.17)
         square(cell, "mcon", x, y, 0.17)
         x += 0.51
@@ -181,8 +184,10 @@ def sense_amplifier():
     rect(cell, "psdm", 0, 0.9, pitch, rail_gap)
     rect(cell, "nsdm", 0, rail_gap, pitch, tap_top - 0.33)
     rect(cell, "psdm", 0, tap_top - 0.33, pitch, height)
-    tap_strip(cell, 0, pitch, 0.505)
-    tap_strip(cell, 0, pitch, tap_top)
+    # The implants end at the column's sides, so each tap stops 0.135 um short of them: 0.125 um
+    # of implant beyond the row's end taps (nsd.5a, psd.5a), 0.27 um between neighbours' taps.
+    tap_strip(cell, 0, pitch, 0.505, inset=0.135)
+    tap_strip(cell, 0, pitch, tap_top, inset=0.135)
 
     # ISOLATION
     island = row_length([l_iso])
@@ -360,6 +365,21 @@ def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
         layout.clear_layer(index)
         cell.shapes(index).insert(closed)
 
+
+def implant_enclosure(cell):
+    """Stop if a diffusion or tap is less than 0.125 um inside its nsdm or psdm (nsd.5a and
+    psd.5a), a rule that the kit's KLayout deck here does not hold."""
+    shapes = {name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in LAYERS}
+    active = shapes["diff"] + shapes["tap"]
+    faults = []
+    for name, rule in (("nsdm", "nsd.5a"), ("psdm", "psd.5a")):
+        implant = shapes[name]
+        markers = implant.enclosing_check(active & implant, round(0.125 / layout.dbu))
+        places = [f"({pair.bbox().center().x * layout.dbu:.3f}, {pair.bbox().center().y * layout.dbu:.3f})" for pair in markers.each()]
+        if places:
+            faults.append(f"core.py: {rule}: diffusion or tap under 0.125 um inside {name} at {len(places)} places: {', '.join(places)}")
+    if faults:
+        sys.exit("\n".join(faults))
 
 
 def end_cap(cell, x, side, geometry):
@@ -631,8 +651,9 @@ def logic_block(cell, x0, y0, tiers, external, reach):
         rect(cell, "nwell", x0 - 0.8, bottom_p - 0.7, end + 0.5, tap_p + 0.39)
         rect(cell, "psdm", x0 - 0.6, bottom_p - 0.4, end + 0.3, tap_p - 0.33)
         rect(cell, "nsdm", x0 - 0.6, tap_p - 0.33, end + 0.3, tap_p + 0.5)
-        tap_strip(cell, x0 - 0.6, end + 0.3, tap_n)
-        tap_strip(cell, x0 - 0.6, end + 0.3, tap_p)
+        # the implants end with the strips: taps 0.13 um inside them (nsd.5a, psd.5a)
+        tap_strip(cell, x0 - 0.6, end + 0.3, tap_n, inset=0.13)
+        tap_strip(cell, x0 - 0.6, end + 0.3, tap_p, inset=0.13)
         for net, at in (("VSS", tap_n), ("VDDP", tap_p)):
             hwire(cell, "met1", reach[net] - 0.2, x0 - 0.6, at, 0.5)
             tracks.setdefault(net, []).append(at)
@@ -837,6 +858,7 @@ def draw(path):
 
     top.flatten(-1, True)
     merge_layers(top)
+    implant_enclosure(top)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
 
