@@ -39,8 +39,10 @@ and extracted (parasitics "c"), so every row on the core's benches (access, spli
 model and the macro benches) is judged on the extracted core, and the rest of the macro, with the
 controller's kit cells, on its schematic. The macro's configuration ended SIGNOFF OPEN with the two
 rows of `signoff/pending` missed, signoff/haust_blocks.toml (the project's block benches) ended
-SIGNOFF PASS, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in KLayout and Magic,
-an LVS match, the layout fault caught). The four planted faults were each caught
+SIGNOFF PASS, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in the kit's KLayout
+deck and in Magic, an LVS match, the layout fault caught). That deck does not hold the implants'
+enclosure of diffusion and tap (nsd.5a, psd.5a); layout/core.py stops, with the places, where one is
+under 0.125 um. The four planted faults were each caught
 by their row.
 
 | Row | Limit | Value | Corner | From |
