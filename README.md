@@ -33,7 +33,7 @@ periphery off while the array keeps its data. DONE tells the host that the macro
 
 ## Results
 
-The figures come from the CI run of 2026-12-27 at commit 1439bc8 (`.ci/run` in a fresh clone with an
+The figures come from the CI run of 2026-12-28 at commit f198f3e (`.ci/run` in a fresh clone with an
 empty HOME, `signoff run` on the three configurations), read from its run folders. haust_core is drawn
 and extracted (parasitics "c"), so every row on the core's benches (access, split, offset, wmargin,
 model and the macro benches) is judged on the extracted core, and the rest of the macro, with the
@@ -43,7 +43,9 @@ SIGNOFF PASS, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in
 deck and in Magic, an LVS match, the layout fault caught). That deck does not hold the implants'
 enclosure of diffusion and tap (nsd.5a, psd.5a); layout/core.py stops, with the places, where one is
 under 0.125 um. The four planted faults were each caught
-by their row.
+by their row. Against the CI run of 1439bc8, whose extracted core differs from this one only in one
+VDDP-VSS capacitance, by 0.01 fF, avg_current moved from 0.440 to 0.442 mA and model_error from
+2.08 to 2.13%; every other row is the same to the digits shown.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
@@ -53,8 +55,8 @@ by their row.
 | sa_offset_sigma, core_offset_sigma | at most 12 mV | 7.24 mV (7.09 to 7.24 over the five corners) | fs, 30 samples | extracted core |
 | wake | at most 15 ns | 10.26 ns (9.03 at -40 C) | ss, 85 C | schematic, extracted core |
 | pd_current | at most 10 uA | 0.24 uA | ff | schematic, extracted core |
-| avg_current | at most 0.30 mA | 0.440 mA: **missed** | tt, fast mode | schematic, extracted core |
-| model_error | at most 10% | 2.08% (0.32 to 2.08) | fs, safe mode | model against extracted core |
+| avg_current | at most 0.30 mA | 0.442 mA: **missed** | tt, fast mode | schematic, extracted core |
+| model_error | at most 10% | 2.13% (0.32 to 2.13) | fs, safe mode | model against extracted core |
 | function_tt, function | 0 bits | 0 bits in each of 10 runs | five corners, both speeds | schematic, extracted core |
 | function_reads | at least 768 bits | 768 bits | each run | |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | 0, 6895, 0 | RTL | controller and model in Icarus |
@@ -106,7 +108,7 @@ the same CI run.
 | Patch | Block | Slip | Caught by |
 |---|---|---|---|
 | tests/faults/wl_clamp_ungated.patch | haust_wldrv (schematic) | one driver row without its CLAMP gating | wl_clamp_ns |
-| tests/faults/wl_driver_narrow.patch | haust_wldrv (schematic) | wordline pull-up 6 um in place of 12 um; the model bench on a patched copy, run while the fault was built, moved t_wl from 0.509 to 0.528 ns at tt | wl_rise_ns (0.234 ns at ss in CI) |
+| tests/faults/wl_driver_narrow.patch | haust_wldrv (schematic) | wordline pull-up 6 um in place of 12 um; the model bench on a patched copy, run while the fault was built, moved t_wl from 0.509 to 0.528 ns at tt | wl_rise_ns (0.233 ns at ss in CI) |
 | tests/faults/core_centroid_swap.patch | haust_core (drawn) | one cross-quad unit's gate on the wrong side | LVS of signoff/haust_core.toml |
 | tests/faults/ready_early.patch | rtl/haust_ctrl.sv | READY no longer waits for the done event to fall | logic_failures |
 
@@ -120,7 +122,9 @@ checks took 42 minutes, the two configurations beside it 28, and the whole of CI
 minutes that CI aims at, which stands in the pending list. Whole-macro benches start the operating
 point with gmin stepping and the array's cells from a gated conductance rather than .ic, and every
 configuration runs ngspice with bypass; what remains is the transient (design failure note 'CI ran
-past its time limit').
+past its time limit'). In the CI run of f198f3e the same benches ran about half as fast again
+(a checkerboard run 22.1 to 26.1 minutes): the macro's spec checks took 98 minutes and the whole of
+CI 99.
 
 | Configuration | Bench | Runs | Minutes a run |
 |---|---|---|---|

@@ -114,7 +114,7 @@ access as the CI run.
 | Bits wrong, 0x16F4 and 0xE90B written over 0x0000, 0xFFFF and their inverse, read back | tt, ss and ff at 1.62 and 1.98 V, -40 and 85 C; 6 mismatch samples at ff | 0 in each of 18 runs (96 bits a run) | project row: 0 |
 | Wake-up, PD 50% to first correct read | ss, -40 C / 85 C, from an empty VDDP | 9.03 / 10.26 ns | at most 15 ns |
 | Power-down current, VDD and VDDC | ff, 1.98 V, 85 C | 0.24 uA | at most 10 uA |
-| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.440 mA | at most 0.30 mA: not met |
+| Average VDD current, alternating checkerboard writes and reads at 100 MHz | fast mode, tt | 0.442 mA (CI run of f198f3e; 0.440 in those of 4785e8b and 1439bc8) | at most 0.30 mA: not met |
 | Read static noise margin | ff, 1.62 V, 85 C | 483 mV | stretch: at least 180 mV |
 | Core area | bounding box of the drawn haust_core | 4254.5 um2 | reported |
 
