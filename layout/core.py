@@ -369,7 +369,7 @@ def merge_layers(cell, names=("npc", "nsdm", "psdm", "nwell")):
 def implant_enclosure(cell):
     """Stop if a diffusion or tap is less than 0.125 um inside its nsdm or psdm (nsd.5a and
     psd.5a), a rule that the kit's KLayout deck here does not hold."""
-    shapes = {name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in LAYERS}
+    shapes = {name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in ("diff", "tap", "nsdm", "psdm")}
     active = shapes["diff"] + shapes["tap"]
     faults = []
     for name, rule in (("nsdm", "nsd.5a"), ("psdm", "psd.5a")):

@@ -42,10 +42,10 @@ rows of `signoff/pending` missed, signoff/haust_blocks.toml (the project's block
 SIGNOFF PASS, and signoff/haust_core.toml ended SIGNOFF PASS (zero DRC errors in the kit's KLayout
 deck and in Magic, an LVS match, the layout fault caught). That deck does not hold the implants'
 enclosure of diffusion and tap (nsd.5a, psd.5a); layout/core.py stops, with the places, where one is
-under 0.125 um. The four planted faults were each caught
-by their row. Against the CI run of 1439bc8, whose extracted core differs from this one only in one
-VDDP-VSS capacitance, by 0.01 fF, avg_current moved from 0.440 to 0.442 mA and model_error from
-2.08 to 2.13%; every other row is the same to the digits shown.
+under 0.125 um. The four planted faults were each caught by their row. Against the CI run of 1439bc8,
+whose extracted core differs from this one only in one VDDP-VSS capacitance, by 0.01 fF, avg_current
+moved from 0.440 to 0.442 mA and model_error from 2.08 to 2.13%; every other row is the same to the
+digits shown.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|

@@ -47,6 +47,10 @@ the write driver's bitline hold:
 With the cell's 0.5 um pull-ups (`make charge` on the circuits of 4785e8b) the totals are 7.35 pC
 (0.367 mA) with the schematic core and 8.85 pC (0.443 mA) with the extracted core, and no block
 moved by more than 0.02 pC; the avg_current row gave 0.440 mA in the CI runs of 4785e8b and 1439bc8.
+With the core's taps drawn inside their implants it gave 0.442 mA (CI runs of f198f3e and 2e78211):
+the extracted core differs only in one VDDP-VSS capacitance, by 0.01 fF, and `signoff sim
+signoff/haust.toml avgcur --corner tt` on both cores gave 0.440098 and 0.442167 mA, so the bench's
+figure carries about 0.5% of numerical spread. The charge benches were not rerun on this core.
 
 Extraction adds 1.47 pC a pair: 1.00 in the core itself (0.30 in a write, 0.70 in a read, on the
 drawn DETB, SAE, ISO, SAET and SA nodes) and 0.31 in the precharge's read, which restores the drawn
